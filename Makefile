@@ -1,0 +1,48 @@
+# ============================================================================
+# Makefile    builds, simulates and tests the bandgap macro
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON   ?= python3
+BUILD    := build
+
+CELL_SCRIPTS := $(wildcard xschem/gen/[a-z]*.py)
+CELLS        := $(filter-out schgen,$(basename $(notdir $(CELL_SCRIPTS))))
+SCHEMATICS   := $(CELLS:%=xschem/%.sch)
+NETLISTS     := $(CELLS:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all schematics netlists rtl clean
+.SECONDARY:
+
+all: netlists rtl
+
+# ----------------------------------------------------------------------------
+# Leaf cells
+# ----------------------------------------------------------------------------
+
+schematics: $(SCHEMATICS)
+
+xschem/%.sch xschem/%.sym: xschem/gen/%.py xschem/gen/schgen.py
+	$(PYTHON) $<
+
+netlists: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt lines, so they are restored here
+# to let a plain deck include the netlist.
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
+	cd xschem && xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' \
+	    -o $(abspath $(BUILD)/xschem) -N $*.raw.spice $*.sch >/dev/null
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	    $(BUILD)/xschem/$*.raw.spice > $@
+	rm -f $(BUILD)/xschem/$*.raw.spice
+
+clean:
+	rm -rf $(BUILD)
+
+# ----------------------------------------------------------------------------
+# Sequencer
+# ----------------------------------------------------------------------------
+
+rtl:

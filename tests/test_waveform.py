@@ -1,0 +1,129 @@
+# ============================================================================
+# test_waveform.py    tests of the transient measurements
+# ============================================================================
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches", "post"))
+sys.path.insert(0, os.path.join(HERE, "cases"))
+
+import make_tran_case
+import tran
+from waveform import MeasureError, average, crossings, gated_mean, peak_to_peak, period, read_wrdata, settling
+
+TIME = np.linspace(0, 10e-6, 10001)
+
+
+# ----------------------------------------------------------------------------
+# Window figures
+# ----------------------------------------------------------------------------
+
+def test_average_of_quarter_duty_square():
+    square = np.where(np.mod(TIME, 2e-6) < 0.5e-6, 1.0, 0.0)
+    assert average(TIME, square, 0, 8e-6) == pytest.approx(0.25, abs=2e-3)
+
+
+def test_peak_to_peak_either_order():
+    rising = np.interp(TIME, [0, 5e-6, 10e-6], [-1.0, 2.0, 2.0])
+    falling = np.interp(TIME, [0, 5e-6, 10e-6], [2.0, -1.0, -1.0])
+    assert peak_to_peak(TIME, rising, 1e-6, 9e-6) == pytest.approx(2.4, rel=1e-3)
+    assert peak_to_peak(TIME, falling, 1e-6, 9e-6) == pytest.approx(2.4, rel=1e-3)
+
+
+def test_window_outside_run_fails():
+    with pytest.raises(MeasureError):
+        average(TIME, TIME, 5e-6, 11e-6)
+
+
+def test_crossings_tell_edges_apart():
+    pulse = np.where((TIME > 2e-6) & (TIME < 6e-6), 1.0, 0.0)
+    assert crossings(TIME, pulse, 0.5, rising=True)[0] == pytest.approx(2e-6, abs=2e-9)
+    assert crossings(TIME, pulse, 0.5, rising=False)[0] == pytest.approx(6e-6, abs=2e-9)
+
+
+def test_period_between_rising_edges():
+    clock = np.where(np.mod(TIME, 3e-6) < 1e-6, 1.0, 0.0)
+    start, end = period(TIME, clock, 0.5, 1)
+    assert (start, end) == (pytest.approx(3e-6, abs=2e-9), pytest.approx(6e-6, abs=2e-9))
+    with pytest.raises(MeasureError):
+        period(TIME, clock, 0.5, 5)
+
+
+def test_gated_mean_keeps_gated_part_only():
+    gate = np.where(np.mod(TIME, 2e-6) < 1e-6, 1.0, 0.0)
+    value = np.where(gate > 0.5, 1.0, -3.0)
+    assert gated_mean(TIME, value, gate, 0.5, 0, 8e-6) == pytest.approx(1.0, abs=1e-2)
+    assert gated_mean(TIME, -value, gate, 0.5, 0, 8e-6) == pytest.approx(-1.0, abs=1e-2)
+
+
+def test_gate_never_high_fails():
+    with pytest.raises(MeasureError):
+        gated_mean(TIME, TIME, np.zeros_like(TIME), 0.5, 0, 8e-6)
+
+
+def test_settling_of_exponential():
+    rise = 1 - np.exp(-np.clip(TIME - 1e-6, 0, None) / 0.5e-6)
+    expected = 0.5e-6 * math.log(200)
+    assert settling(TIME, rise, 1.0, 0.005, 1e-6) == pytest.approx(expected, rel=1e-2)
+
+
+def test_settling_takes_last_excursion_either_side():
+    over = np.interp(TIME, [0, 2e-6, 4e-6, 10e-6], [0, 1.1, 1.0, 1.0])
+    under = np.interp(TIME, [0, 2e-6, 4e-6, 10e-6], [2, 0.9, 1.0, 1.0])
+    assert settling(TIME, over, 1.0, 0.005, 0) == pytest.approx(2e-6 + 2e-6 * 0.095 / 0.1, rel=1e-3)
+    assert settling(TIME, under, 1.0, 0.005, 0) == pytest.approx(2e-6 + 2e-6 * 0.095 / 0.1, rel=1e-3)
+
+
+def test_settling_never_reached_fails():
+    with pytest.raises(MeasureError):
+        settling(TIME, TIME * 2e5, 1.0, 0.005, 0)
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "absent.txt", ["vref"])
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("time vref\n0 1.0\n1e-9 oops\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(path, ["vref"])
+
+
+def test_missing_vector_fails(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text("time vref\n0 1.0\n1e-9 1.0\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(path, ["vref", "idd"])
+
+
+# ----------------------------------------------------------------------------
+# Whole-macro figures
+# ----------------------------------------------------------------------------
+
+def test_tran_figures_of_synthetic_case(tmp_path):
+    path = tmp_path / "tran.txt"
+    make_tran_case.write(path)
+    found = tran.figures(path, 3, 3.3, 1.8)
+    assert found["vref_v"] == pytest.approx(1.05 + 0.5e-3 * (27 - 5) / 32, abs=2e-5)
+    assert found["ripple_mv"] == pytest.approx(1.0, abs=0.02)
+    assert found["wake_us"] == pytest.approx(math.log(200), rel=0.02)
+    assert found["idd_ua"] == pytest.approx(30.0, rel=1e-3)
+    assert found["az_offset_mv"] == pytest.approx(0.2, abs=0.01)
+    assert found["out_minus_ng_mv"] == pytest.approx(40.0, rel=1e-3)
+    assert found["period_us"] == pytest.approx(32.0, abs=0.01)
+
+
+def test_tran_main_fails_on_missing_file(tmp_path, capsys):
+    assert tran.main([str(tmp_path / "absent.txt"), "--vdda", "3.3", "--vddl", "1.8"]) == 1
+    assert "error:" in capsys.readouterr().out

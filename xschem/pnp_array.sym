@@ -1,0 +1,21 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -20 60 60 {}
+T {@symname} -50 65 0 0 0.25 0.25 {}
+T {@name} -50 -40 0 0 0.25 0.25 {}
+L 7 60 0 80 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=e1 dir=inout pinnumber=1}
+T {e1} 55 -5 0 1 0.15 0.15 {}
+L 7 60 20 80 20 {}
+B 5 77.5 17.5 82.5 22.5 {name=e8 dir=inout pinnumber=2}
+T {e8} 55 15 0 1 0.15 0.15 {}
+L 7 60 40 80 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=vss dir=inout pinnumber=3}
+T {vss} 55 35 0 1 0.15 0.15 {}
