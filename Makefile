@@ -44,5 +44,15 @@ clean:
 # ----------------------------------------------------------------------------
 # Sequencer
 # ----------------------------------------------------------------------------
+# build/rtl/sequencer.vvp is the Icarus image that ngspice's d_cosim loads.
 
-rtl:
+.PHONY: seq-test
+
+rtl: $(BUILD)/rtl/sequencer.vvp
+
+$(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ $<
+
+seq-test: rtl/sequencer.sv rtl/tb/tb_sequencer.sv rtl/tb/tb_sequencer_reset.sv
+	tests/seq/run.sh

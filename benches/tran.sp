@@ -3,22 +3,11 @@
 * tran.sp    whole-macro transient at one corner
 * ============================================================================
 
-.include $ROOT/spice/bandgap.spice
+.include $ROOT/benches/lib/macro.spice
 
 .param vdd=3.3 vddl=1.8
 
-* supplies and inputs, 1 kOhm and 5 ns edges on the logic pins
-vdda  vdda   0 {vdd}
-vddl  vddl   0 {vddl}
-vclk  clk_in 0 pulse(0 {vddl} 0.5u 5n 5n 495n 1u)
-rclk  clk_in clk 1k
 vpd   pd_in  0 pwl(0 {vddl} 2u {vddl} 2.005u 0)
-rpd   pd_in  pd 1k
-
-xdut  vdda vddl 0 clk pd vref ready bandgap
-
-* DAC load
-cload vref 0 2p
 
 .control
 save v(vref) i(vdda) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.s4) v(pd) v(xdut.xcore.out) v(xdut.xcore.ng) v(xdut.vbg) v(xdut.xcore.top)

@@ -127,3 +127,59 @@ def test_tran_figures_of_synthetic_case(tmp_path):
 def test_tran_main_fails_on_missing_file(tmp_path, capsys):
     assert tran.main([str(tmp_path / "absent.txt"), "--vdda", "3.3", "--vddl", "1.8"]) == 1
     assert "error:" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Line and temperature coefficient
+# ----------------------------------------------------------------------------
+
+RIPPLE_MEAN = 0.5e-3 * (27 - 5) / 32
+
+
+def test_line_either_direction(tmp_path, capsys):
+    import line
+    for low, high in ((1.050, 1.052), (1.052, 1.050)):
+        make_tran_case.write(tmp_path / "low.txt", low, 3.0)
+        make_tran_case.write(tmp_path / "high.txt", high, 3.6)
+        assert line.main([str(tmp_path / "low.txt"), str(tmp_path / "high.txt")]) == 0
+        printed = capsys.readouterr().out
+        assert "dvref_mv = 2.0000" in printed
+
+
+def test_line_garbled_file_fails(tmp_path, capsys):
+    import line
+    (tmp_path / "low.txt").write_text("time vref s4\n0 nope 0\n")
+    make_tran_case.write(tmp_path / "high.txt", 1.05, 3.6)
+    assert line.main([str(tmp_path / "low.txt"), str(tmp_path / "high.txt")]) == 1
+
+
+def test_box_method_known_answer_either_slope():
+    import tc
+    rising = {-40.0: 1.049, 27.0: 1.050, 125.0: 1.0506}
+    falling = {-40.0: 1.0506, 27.0: 1.050, 125.0: 1.049}
+    expected = 1e6 * 0.0016 / (1.050 * 165)
+    assert tc.box(rising) == pytest.approx(expected, rel=1e-6)
+    assert tc.box(falling) == pytest.approx(expected, rel=1e-6)
+
+
+def test_box_method_needs_nominal():
+    import tc
+    with pytest.raises(MeasureError):
+        tc.box({-40.0: 1.0, 125.0: 1.1, 60.0: 1.05})
+
+
+def test_tc_from_files(tmp_path, capsys):
+    import tc
+    items = []
+    for temperature, level in ((-40, 1.049), (27, 1.050), (125, 1.0506)):
+        make_tran_case.write(tmp_path / f"tc_{temperature}.txt", level, 3.3)
+        items += ["--reading", str(temperature), str(tmp_path / f"tc_{temperature}.txt")]
+    assert tc.main(items + ["--vdda", "3.3"]) == 0
+    printed = capsys.readouterr().out
+    value = float(printed.split("tc_ppm = ")[1].split()[0])
+    assert value == pytest.approx(1e6 * 0.0016 / ((1.050 + RIPPLE_MEAN) * 165), rel=1e-3)
+
+
+def test_tc_missing_temperature_file_fails(tmp_path):
+    import tc
+    assert tc.main(["--reading", "27", str(tmp_path / "absent.txt"), "--vdda", "3.3"]) == 1

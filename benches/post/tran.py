@@ -15,6 +15,13 @@ from waveform import MeasureError, average, crossings, gated_mean, peak_to_peak,
 VECTORS = ["vref", "idd", "offset", "s4", "pd", "outng", "vbg", "top"]
 
 
+def vref_average(path, period_number, vdda):
+    """VREF averaged over the auto-zero period that opens at rising edge period_number of s4."""
+    wave = read_wrdata(path, ["vref", "s4"])
+    start, end = period(wave["time"], wave["s4"], vdda / 2, period_number)
+    return average(wave["time"], wave["vref"], start, end)
+
+
 def figures(path, period_number, vdda, vddl):
     wave = read_wrdata(path, VECTORS)
     time = wave["time"]

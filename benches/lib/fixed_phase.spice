@@ -1,0 +1,34 @@
+* ============================================================================
+* fixed_phase.spice    bandgap core held in one auto-zero phase
+* ============================================================================
+* The core of bandgap_core.spice with a source in series with the error
+* amplifier's non-inverting input, for loop gain, supply and noise runs.
+* Both bench-only DC paths are 1 GOhm: inn to B (with C_os, a pole at
+* 31 Hz) gives the held offset a defined operating point in the amplify
+* phase, and ng to ng_hold (with C_hold, 20 Hz) does the same for the
+* floating hold node in the zeroing phase. Decks that use them set gmin
+* to 1e-15 S, so that the paths and not gmin set these nodes.
+
+.subckt core_fixed vdda vss s1 s1_b s2 s3 s4 s4_b vbg nbias ng ng_hold inject=0
+
+* mirror and diode branches
+xmirror vdda vss pg a b top nbias vss vdda core_mirror
+xpnp    a e8 vss pnp_array
+xres    a b e8 top vbg vss res_array
+
+* master sink and hold
+xhold   ng pg vss vss hold
+
+* error amplifier, injection in series with its input
+vinject inp a dc 0 ac {inject}
+xota    vdda vss inp inn out nbias ota
+xaz     out inn ng a b s1 s1_b s2 s3 s4 s4_b vss az_switch
+
+* start-up
+xstart  vdda vss vbg a pg ng vss vdda alive startup
+
+* bench-only DC paths
+rinn    inn b 1G
+rhold   ng ng_hold 1G
+
+.ends core_fixed

@@ -1,0 +1,19 @@
+* ============================================================================
+* macro.spice    supplies, clock and load around the whole macro
+* ============================================================================
+* The including deck drives pd_in.
+
+.include $ROOT/spice/bandgap.spice
+
+vdda  vdda   0 {vdd}
+vddl  vddl   0 {vddl}
+
+* 1 kOhm and 5 ns edges on the logic pins
+vclk  clk_in 0 pulse(0 {vddl} 0.5u 5n 5n 495n 1u)
+rclk  clk_in clk 1k
+rpd   pd_in  pd 1k
+
+xdut  vdda vddl 0 clk pd vref ready bandgap
+
+* DAC load
+cload vref 0 2p

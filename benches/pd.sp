@@ -1,0 +1,22 @@
+* pd: whole macro awake, then powered down at 40 us
+* ============================================================================
+* pd.sp    power-down current and VREF in power-down
+* ============================================================================
+
+.include $ROOT/benches/lib/macro.spice
+
+.param vdd=3.3 vddl=1.8
+
+vpd   pd_in  0 pwl(0 {vddl} 2u {vddl} 2.005u 0 40u 0 40.005u {vddl})
+
+.control
+save v(vref) i(vdda)
+tran 10n 100u 0 20n
+meas tran vref_awake_v avg v(vref) from=30u to=38u
+meas tran idd_pd avg i(vdda) from=70u to=100u
+meas tran vref_pd avg v(vref) from=90u to=100u
+let idd_pd_ua  = -idd_pd * 1e6
+let vref_pd_mv = vref_pd * 1e3
+print idd_pd_ua vref_pd_mv
+.endc
+.end

@@ -1,0 +1,71 @@
+* stab: loop gain of the reference loop, the zeroing connection and the buffer
+* ============================================================================
+* stab.sp    phase margins from .ac in fixed phases
+* ============================================================================
+* Each loop gain comes from a source in series with an amplifier input (a
+* gate), so no load is moved: T = -(return - inn) / (drive - inn) for the
+* error amplifier and T = out / (drive - out) for the unity-gain buffer.
+
+.include $ROOT/benches/lib/fixed_phase.spice
+
+.param vdd=3.3 vddl=1.8
+
+vdda  vdda 0 {vdd}
+von   on   0 {vdd}
+
+* amplify phase: S3 and S4 closed
+xamp  vdda 0 0 on 0 on on 0 vbg nbias ng ng core_fixed inject=1
+
+* zeroing phase: S1 and S2 closed, ng held at the amplify level
+xzero vdda 0 on 0 on 0 0 on vbg_zero nbias_zero ng_zero ng core_fixed inject=1
+
+* buffer into the DAC load, fed from the amplify-phase tap
+vbuf  buffer_in vbg dc 0 ac 1
+xbuf  vdda 0 buffer_in vref nbias 0 vdda buffer
+cload vref 0 2p
+
+* operating point near the one that the whole-macro transient settles to
+.option gmin=1e-15
+.nodeset v(ng)=0.65 v(xamp.pg)=1.6 v(xamp.a)=0.68 v(xamp.b)=0.68 v(xamp.inn)=0.68 v(xamp.out)=0.65 v(vbg)=1.05
+.nodeset v(xzero.pg)=1.6 v(xzero.a)=0.68 v(xzero.b)=0.68 v(xzero.inn)=0.68 v(xzero.out)=0.68 v(vbg_zero)=1.05
+
+.control
+save all
+op
+let amp_offset_mv  = (v(xamp.a) - v(xamp.b)) * 1e3
+let amp_out_v      = v(xamp.out)
+let zero_offset_mv = (v(xzero.a) - v(xzero.b)) * 1e3
+let zero_out_v     = v(xzero.out)
+print amp_offset_mv amp_out_v zero_offset_mv zero_out_v
+if abs(amp_offset_mv) > 1 or abs(zero_offset_mv) > 1
+  echo "error: stab operating point: |V(A) - V(B)| is 1 mV or more"
+end
+if amp_out_v < 0.3 or amp_out_v > 1.5 or zero_out_v < 0.3 or zero_out_v > 1.5
+  echo "error: stab operating point: the OTA output is outside 0.3 to 1.5 V"
+end
+
+ac dec 40 1 100meg
+let loop   = -(v(xamp.a) - v(xamp.inn)) / (v(xamp.inp) - v(xamp.inn))
+let zero   = -(v(xzero.a) - v(xzero.inn)) / (v(xzero.inp) - v(xzero.inn))
+let follow = v(vref) / (v(buffer_in) - v(vref))
+let loop_db     = db(loop)
+let loop_phase  = 180 / pi * cph(loop)
+let zero_db     = db(zero)
+let zero_phase  = 180 / pi * cph(zero)
+let follow_db    = db(follow)
+let follow_phase = 180 / pi * cph(follow)
+meas ac loop_ugf   when loop_db=0 fall=1
+meas ac loop_at    find loop_phase at=loop_ugf
+meas ac zero_ugf   when zero_db=0 fall=1
+meas ac zero_at    find zero_phase at=zero_ugf
+meas ac buffer_ugf when follow_db=0 fall=1
+meas ac buffer_at  find follow_phase at=buffer_ugf
+let loop_pm_deg   = 180 + loop_at
+let zero_pm_deg   = 180 + zero_at
+let buffer_pm_deg = 180 + buffer_at
+let loop_ugf_khz   = loop_ugf / 1e3
+let zero_ugf_khz   = zero_ugf / 1e3
+let buffer_ugf_khz = buffer_ugf / 1e3
+print loop_pm_deg zero_pm_deg buffer_pm_deg loop_ugf_khz zero_ugf_khz buffer_ugf_khz
+.endc
+.end
