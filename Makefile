@@ -42,6 +42,32 @@ clean:
 	rm -rf $(BUILD)
 
 # ----------------------------------------------------------------------------
+# Main job, tests and design-review runs
+# ----------------------------------------------------------------------------
+# Each target installs what it needs first, so both work on a fresh machine.
+
+.PHONY: setup main test deadband ngstep signoff
+
+setup:
+	tools/setup.sh
+
+main: setup all
+	signoff sim signoff/bandgap.toml tran --corner tt
+
+test: setup all
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) seq-test
+
+deadband: setup all
+	signoff sim signoff/bandgap.toml deadband --corner tt
+
+ngstep: setup all
+	signoff sim signoff/bandgap.toml ngstep --corner tt
+
+signoff: setup all
+	signoff run signoff/bandgap.toml
+
+# ----------------------------------------------------------------------------
 # Sequencer
 # ----------------------------------------------------------------------------
 # build/rtl/sequencer.vvp is the Icarus image that ngspice's d_cosim loads.

@@ -2,9 +2,11 @@
 * ============================================================================
 * stab.sp    phase margins from .ac in fixed phases
 * ============================================================================
-* Each loop gain comes from a source in series with an amplifier input (a
-* gate), so no load is moved: T = -(return - inn) / (drive - inn) for the
-* error amplifier and T = out / (drive - out) for the unity-gain buffer.
+* The error amplifier's loop gains come from a source in series with its
+* input gate, so no load is moved: T = -(return - inn) / (drive - inn).
+* The buffer's feedback is inside its cell, so its loop gain is taken from
+* the closed loop, T = H / (1 - H) with H = out / source, where the source
+* reaches the input through 510 kOhm, the Thevenin resistance of the tap.
 
 .include $ROOT/benches/lib/fixed_phase.spice
 
@@ -19,9 +21,11 @@ xamp  vdda 0 0 on 0 on on 0 vbg nbias ng ng core_fixed inject=1
 * zeroing phase: S1 and S2 closed, ng held at the amplify level
 xzero vdda 0 on 0 on 0 0 on vbg_zero nbias_zero ng_zero ng core_fixed inject=1
 
-* buffer into the DAC load, fed from the amplify-phase tap
-vbuf  buffer_in vbg dc 0 ac 1
-xbuf  vdda 0 buffer_in vref nbias 0 vdda buffer
+* buffer into the DAC load, biased from the zeroing-phase core, whose
+* injection does not reach its bias
+vbuf  buffer_src 0 dc 1.05 ac 1
+rtap  buffer_src buffer_in 510k
+xbuf  vdda 0 buffer_in vref nbias_zero 0 vdda buffer
 cload vref 0 2p
 
 * operating point near the one that the whole-macro transient settles to
@@ -44,10 +48,10 @@ if amp_out_v < 0.3 or amp_out_v > 1.5 or zero_out_v < 0.3 or zero_out_v > 1.5
   echo "error: stab operating point: the OTA output is outside 0.3 to 1.5 V"
 end
 
-ac dec 40 1 100meg
+ac dec 40 0.01 100meg
 let loop   = -(v(xamp.a) - v(xamp.inn)) / (v(xamp.inp) - v(xamp.inn))
 let zero   = -(v(xzero.a) - v(xzero.inn)) / (v(xzero.inp) - v(xzero.inn))
-let follow = v(vref) / (v(buffer_in) - v(vref))
+let follow = v(vref) / (v(buffer_src) - v(vref))
 let loop_db     = db(loop)
 let loop_phase  = 180 / pi * cph(loop)
 let zero_db     = db(zero)
@@ -60,9 +64,11 @@ meas ac zero_ugf   when zero_db=0 fall=1
 meas ac zero_at    find zero_phase at=zero_ugf
 meas ac buffer_ugf when follow_db=0 fall=1
 meas ac buffer_at  find follow_phase at=buffer_ugf
-let loop_pm_deg   = 180 + loop_at
-let zero_pm_deg   = 180 + zero_at
-let buffer_pm_deg = 180 + buffer_at
+* phase at crossover folded into -180 to 180 deg, as the continuous phase
+* may start a whole turn away at the lowest frequency
+let loop_pm_deg   = 180 + loop_at - 360 * floor((loop_at + 180) / 360)
+let zero_pm_deg   = 180 + zero_at - 360 * floor((zero_at + 180) / 360)
+let buffer_pm_deg = 180 + buffer_at - 360 * floor((buffer_at + 180) / 360)
 let loop_ugf_khz   = loop_ugf / 1e3
 let zero_ugf_khz   = zero_ugf / 1e3
 let buffer_ugf_khz = buffer_ugf / 1e3

@@ -7,7 +7,7 @@
 
 .param vdd=3.3 vddl=1.8
 
-vpd   pd_in  0 pwl(0 {vddl} 2u {vddl} 2.005u 0)
+vpd   pd_in  0 pwl(0 0 10n {vddl} 2u {vddl} 2.005u 0)
 
 .control
 save v(vref) v(xdut.s4)

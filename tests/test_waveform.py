@@ -183,3 +183,13 @@ def test_tc_from_files(tmp_path, capsys):
 def test_tc_missing_temperature_file_fails(tmp_path):
     import tc
     assert tc.main(["--reading", "27", str(tmp_path / "absent.txt"), "--vdda", "3.3"]) == 1
+
+
+def test_repeated_time_keeps_later_sample_and_backwards_time_fails(tmp_path):
+    path = tmp_path / "repeat.txt"
+    path.write_text("time vref\n0 1.0\n1e-9 2.0\n1e-9 3.0\n2e-9 4.0\n")
+    wave = read_wrdata(path, ["vref"])
+    assert list(wave["vref"]) == [1.0, 3.0, 4.0]
+    path.write_text("time vref\n0 1.0\n2e-9 2.0\n1e-9 3.0\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(path, ["vref"])

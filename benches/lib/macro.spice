@@ -1,7 +1,8 @@
 * ============================================================================
 * macro.spice    supplies, clock and load around the whole macro
 * ============================================================================
-* The including deck drives pd_in.
+* The including deck drives pd_in. It raises PD after time zero, because
+* Icarus misses an edge that is already there when its processes start.
 
 .include $ROOT/spice/bandgap.spice
 

@@ -42,12 +42,16 @@ def read_wrdata(path, names):
     found = {"time": columns.get("time")}
     if found["time"] is None:
         raise MeasureError(f"{path} has no time column")
-    if np.any(np.diff(found["time"]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+    steps = np.diff(found["time"])
+    if np.any(steps < 0):
+        raise MeasureError(f"{path}: time goes backwards")
+    # ngspice writes a breakpoint twice, so the first of two equal times is dropped
+    keep = np.concatenate((steps > 0, [True]))
+    found["time"] = found["time"][keep]
     for name in names:
         if name.lower() not in columns:
             raise MeasureError(f"{path} has no vector {name}")
-        found[name] = columns[name.lower()]
+        found[name] = columns[name.lower()][keep]
     return found
 
 

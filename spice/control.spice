@@ -1,0 +1,52 @@
+* ============================================================================
+* control.spice    sequencer co-simulation with its level shifters
+* ============================================================================
+
+.subckt control vdda vddl vss clk pd alive ready pd_a pd_a_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b
+
+* ----------------------------------------------------------------------------
+* Inputs
+* ----------------------------------------------------------------------------
+
+* CLK goes straight to the bridge: a transistor-level receiver on it costs
+* about 200 time steps at every edge, five times the run time of the macro.
+xbuffer_pd    pd    vss vss vddl vddl pd_l    sky130_fd_sc_hd__buf_2
+xalive        vdda vddl vss alive alive_l     level_down
+
+* Both thresholds are equal so the bridge never passes an unknown clock,
+* which Icarus would take as an extra rising edge.
+abridge_in    [clk pd_l alive_l] [clk_d pd_d alive_d] bridge_in
+.model bridge_in adc_bridge (in_low=0.8 in_high=0.8 rise_delay=1e-10 fall_delay=1e-10)
+
+* ----------------------------------------------------------------------------
+* Sequencer RTL
+* ----------------------------------------------------------------------------
+
+asequencer    [clk_d pd_d alive_d] [pd_core_d s1_d s2_d s3_d s4_d ready_d] sequencer
+.model sequencer d_cosim (simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=1e-10)
+
+abridge_out   [pd_core_d s1_d s2_d s3_d s4_d ready_d] [pd_core_x s1_x s2_x s3_x s4_x ready_x] bridge_out
+.model bridge_out dac_bridge (out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=2e-10 t_fall=2e-10)
+
+* ----------------------------------------------------------------------------
+* Output drivers
+* ----------------------------------------------------------------------------
+
+xbuffer_pd_core pd_core_x vss vss vddl vddl pd_core_l sky130_fd_sc_hd__buf_2
+xbuffer_s1      s1_x      vss vss vddl vddl s1_l      sky130_fd_sc_hd__buf_2
+xbuffer_s2      s2_x      vss vss vddl vddl s2_l      sky130_fd_sc_hd__buf_2
+xbuffer_s3      s3_x      vss vss vddl vddl s3_l      sky130_fd_sc_hd__buf_2
+xbuffer_s4      s4_x      vss vss vddl vddl s4_l      sky130_fd_sc_hd__buf_2
+xbuffer_ready   ready_x   vss vss vddl vddl ready     sky130_fd_sc_hd__buf_2
+
+* ----------------------------------------------------------------------------
+* Level shifters
+* ----------------------------------------------------------------------------
+
+xshift_pd     vdda vddl vss pd_core_l pd_a pd_a_b level_shifter
+xshift_s1     vdda vddl vss s1_l      s1   s1_b   level_shifter
+xshift_s2     vdda vddl vss s2_l      s2   s2_b   level_shifter
+xshift_s3     vdda vddl vss s3_l      s3   s3_b   level_shifter
+xshift_s4     vdda vddl vss s4_l      s4   s4_b   level_shifter
+
+.ends control

@@ -1,0 +1,48 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -20 60 120 {}
+T {@symname} -50 125 0 0 0.25 0.25 {}
+T {@name} -50 -40 0 0 0.25 0.25 {}
+L 7 60 0 80 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=out dir=inout pinnumber=1}
+T {out} 55 -5 0 1 0.15 0.15 {}
+L 7 60 20 80 20 {}
+B 5 77.5 17.5 82.5 22.5 {name=inn dir=inout pinnumber=2}
+T {inn} 55 15 0 1 0.15 0.15 {}
+L 7 60 40 80 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=ng dir=inout pinnumber=3}
+T {ng} 55 35 0 1 0.15 0.15 {}
+L 7 60 60 80 60 {}
+B 5 77.5 57.5 82.5 62.5 {name=a dir=inout pinnumber=4}
+T {a} 55 55 0 1 0.15 0.15 {}
+L 7 60 80 80 80 {}
+B 5 77.5 77.5 82.5 82.5 {name=b dir=inout pinnumber=5}
+T {b} 55 75 0 1 0.15 0.15 {}
+L 7 -60 0 -80 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=s1 dir=in pinnumber=6}
+T {s1} -55 -5 0 0 0.15 0.15 {}
+L 7 -60 20 -80 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=s1_b dir=in pinnumber=7}
+T {s1_b} -55 15 0 0 0.15 0.15 {}
+L 7 -60 40 -80 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=s2 dir=in pinnumber=8}
+T {s2} -55 35 0 0 0.15 0.15 {}
+L 7 -60 60 -80 60 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=s3 dir=in pinnumber=9}
+T {s3} -55 55 0 0 0.15 0.15 {}
+L 7 -60 80 -80 80 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=s4 dir=in pinnumber=10}
+T {s4} -55 75 0 0 0.15 0.15 {}
+L 7 -60 100 -80 100 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=s4_b dir=in pinnumber=11}
+T {s4_b} -55 95 0 0 0.15 0.15 {}
+L 7 60 100 80 100 {}
+B 5 77.5 97.5 82.5 102.5 {name=vss dir=inout pinnumber=12}
+T {vss} 55 95 0 1 0.15 0.15 {}
