@@ -1,0 +1,134 @@
+# ============================================================================
+# points.py    one deck at several temperatures or supplies, one ngspice each
+# ============================================================================
+"""Runs DECK once for each point, each in a fresh ngspice process in its own
+folder $SIGNOFF_DIR/NAME_VALUE, where the deck writes its data files.
+
+The whole macro carries the sequencer as Icarus code through d_cosim, and
+Icarus cannot be loaded a second time into one ngspice process, so a deck
+that needs several transients is run once per point instead of looping.
+
+A point is NAME=VALUE: temp=-40 sets the temperature, any other name a
+parameter (vdd=3.0). The corner's models, options and cells come from
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST. Exits non-zero if any run fails.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+# lines of an ngspice log that void a run
+FAILURE = re.compile(r"^\s*(error\b|.*\berror:|.*mismatched XSPICE|.*simulation\(s\) aborted|"
+                     r".*timestep too small|.*no such vector)", re.IGNORECASE)
+
+
+# one thread per run, as signoff runs its own decks
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+
+class PointError(Exception):
+    pass
+
+
+def parse_point(text):
+    """'temp=-40' -> ('temp', -40.0)."""
+    match = re.fullmatch(r"([a-z_][a-z0-9_]*)=([-+0-9.eE]+)", text)
+    if not match:
+        raise PointError(f"{text!r} is not NAME=VALUE")
+    try:
+        return match.group(1), float(match.group(2))
+    except ValueError:
+        raise PointError(f"{text!r} has no number") from None
+
+
+def inline(path, seen=()):
+    """The text of a deck with its $ROOT includes written in place and $ROOT
+    replaced, so the deck runs outside signoff."""
+    if path in seen:
+        raise PointError(f"{path} includes itself")
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise PointError(f"cannot read {path}: {error.strerror}") from None
+    out = []
+    for line in lines:
+        match = INCLUDE.match(line)
+        if match and match.group(1).startswith("$ROOT/"):
+            out.extend(inline(os.path.join(ROOT, match.group(1)[6:]), seen + (path,)))
+        else:
+            out.append(line.replace("$ROOT", ROOT))
+    return out
+
+
+def point_deck(header, netlist, body, name, value):
+    """Header with the point's temperature or parameter, the cells, and the
+    deck's body with its title line dropped."""
+    header = list(header)
+    overrides = []
+    if name == "temp":
+        temps = [i for i, line in enumerate(header) if line.lower().startswith(".temp")]
+        if len(temps) != 1:
+            raise PointError("the corner header has no single .temp line")
+        header[temps[0]] = f".temp {value:g}"
+    else:
+        overrides.append(f".param {name}={value:g}")
+    body = list(body[1:])
+    at = next((i for i, line in enumerate(body) if line.strip().lower() in (".control", ".end")), None)
+    if at is None:
+        raise PointError("the deck has neither .control nor .end")
+    body[at:at] = overrides
+    return [f"* point {name}={value:g}"] + header + [f".include {netlist}"] + body
+
+
+def run(deck, points, env):
+    header_path = env.get("SIGNOFF_HEADER")
+    netlist = env.get("SIGNOFF_NETLIST")
+    folder = env.get("SIGNOFF_DIR")
+    if not (header_path and netlist and folder):
+        raise PointError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+    with open(header_path) as handle:
+        header = handle.read().splitlines()
+    body = inline(deck)
+    failed = []
+    for name, value in points:
+        where = os.path.join(folder, f"{name}_{value:g}")
+        os.makedirs(where, exist_ok=True)
+        text = point_deck(header, netlist, body, name, value)
+        with open(os.path.join(where, ".spiceinit"), "w") as handle:
+            handle.write(SPICEINIT)
+        with open(os.path.join(where, "run.sp"), "w") as handle:
+            handle.write("\n".join(text) + "\n")
+        with open(os.path.join(where, "run.log"), "w") as log:
+            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, stdout=log,
+                                    stderr=subprocess.STDOUT).returncode
+        with open(os.path.join(where, "run.log")) as log:
+            bad = [line.strip() for line in log if FAILURE.match(line)]
+        if status != 0 or bad:
+            failed.append(f"{name}={value:g}: exit {status}" + (f", {bad[0]}" if bad else ""))
+    return failed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck")
+    parser.add_argument("point", nargs="+", help="NAME=VALUE, one ngspice run each")
+    args = parser.parse_args(argv)
+    try:
+        points = [parse_point(text) for text in args.point]
+        failed = run(args.deck, points, os.environ)
+    except PointError as error:
+        print(f"error: points: {error}")
+        return 1
+    for line in failed:
+        print(f"error: points: {line}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
