@@ -15,7 +15,7 @@ von   on   0 {vdd}
 vng   ng   0 dc 0.65
 
 * zeroing phase: S1 and S2 closed, ng from the bench source
-xzero vdda 0 on 0 on 0 0 on vbg nbias ng ng core_fixed
+xzero vdda 0 on 0 on 0 0 on 0 on vbg nbias ng ng core_fixed
 
 * C_hold alone, for its value at this corner
 xhold hold_top 0 0 0 hold

@@ -64,11 +64,14 @@ vsense sense 0 0
 * return ratio is taken on their difference.
 xls  as nbs vdda core_leg
 xs   vdda 0 inpb innb outs nbs ota
-xsw  outs inns as as as vdda 0 vdda 0 0 vdda 0 az_switch
-lbrkn inns innb 1e6
-cbrkn innb drive 1
-lbrkp as inpb 1e6
-cbrkp inpb 0 1
+xsw  outs inns as as as vdda 0 vdda 0 0 vdda 0 vdda 0 az_switch
+* The break elements are 1 kH and 1 uF, a resonance at 5 Hz. With 1 MH and
+* 1 F the admittances span 23 decades at 100 MHz and the solution turns to
+* noise above 30 kHz.
+lbrkn inns innb 1e3
+cbrkn innb drive 1u
+lbrkp as inpb 1e3
+cbrkp inpb 0 1u
 
 .control
 set num_threads=1

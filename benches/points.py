@@ -47,8 +47,8 @@ def parse_point(text):
 
 
 def inline(path, seen=()):
-    """The text of a deck with its $ROOT includes written in place and $ROOT
-    replaced, so the deck runs outside signoff."""
+    """The text of a deck with its project includes (relative, or under
+    $ROOT) written in place and $ROOT replaced, so that it runs anywhere."""
     if path in seen:
         raise PointError(f"{path} includes itself")
     try:
@@ -59,8 +59,9 @@ def inline(path, seen=()):
     out = []
     for line in lines:
         match = INCLUDE.match(line)
-        if match and match.group(1).startswith("$ROOT/"):
-            out.extend(inline(os.path.join(ROOT, match.group(1)[6:]), seen + (path,)))
+        if match and not match.group(1).startswith("/"):
+            name = match.group(1).replace("$ROOT", ROOT)
+            out.extend(inline(os.path.join(os.path.dirname(path), name), seen + (path,)))
         else:
             out.append(line.replace("$ROOT", ROOT))
     return out

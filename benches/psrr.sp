@@ -11,7 +11,7 @@ vdda  vdda 0 dc {vdd} ac 1
 von   on   0 {vdd}
 
 * amplify phase: S3 and S4 closed
-xamp  vdda 0 0 on 0 on on 0 vbg nbias ng ng core_fixed
+xamp  vdda 0 0 on 0 on on 0 on 0 vbg nbias ng ng core_fixed
 xbuf  vdda 0 vbg vref nbias 0 on buffer
 cload vref 0 2p
 

@@ -52,7 +52,7 @@ cready   ready  0 10f
 * handover, the second one the periodic handover.
 
 .save v(s1) v(s2) v(s3) v(s4) v(ready) v(pd_a)
-.tran 5n 78u
+.tran 5n 78u 0 20n
 
 .meas tran t_s3_rise1   when v(s3)={vdd/2}     rise=1
 .meas tran t_s3_rise2   when v(s3)={vdd/2}     rise=2

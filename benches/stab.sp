@@ -16,10 +16,10 @@ vdda  vdda 0 {vdd}
 von   on   0 {vdd}
 
 * amplify phase: S3 and S4 closed
-xamp  vdda 0 0 on 0 on on 0 vbg nbias ng ng core_fixed inject=1
+xamp  vdda 0 0 on 0 on on 0 on 0 vbg nbias ng ng core_fixed inject=1
 
 * zeroing phase: S1 and S2 closed, ng held at the amplify level
-xzero vdda 0 on 0 on 0 0 on vbg_zero nbias_zero ng_zero ng core_fixed inject=1
+xzero vdda 0 on 0 on 0 0 on 0 on vbg_zero nbias_zero ng_zero ng core_fixed inject=1
 
 * buffer into the DAC load, biased from the zeroing-phase core, whose
 * injection does not reach its bias

@@ -11,7 +11,7 @@
 xcontrol vdda vddl vss clk pd alive ready pd_a pd_a_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b control
 
 * core
-xcore    vdda vss pd_a pd_a_b s1 s1_b s2 s3 s4 s4_b vbg alive nbias bandgap_core
+xcore    vdda vss pd_a pd_a_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vbg alive nbias bandgap_core
 
 * output buffer
 xbuffer  vdda vss vbg vref nbias pd_a pd_a_b buffer

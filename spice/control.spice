@@ -22,8 +22,12 @@ abridge_in    [clk pd_l alive_l] [clk_d pd_d alive_d] bridge_in
 * Sequencer RTL
 * ----------------------------------------------------------------------------
 
+* Icarus cannot step back in time. d_cosim cuts the analog step back to an
+* output change that is later than its delay, and a step cut again after
+* that gives a time reversal, so the delay is set to the decks' 20 ns
+* maximum step and outputs never cut a step.
 asequencer    [clk_d pd_d alive_d] [pd_core_d s1_d s2_d s3_d s4_d ready_d] sequencer
-.model sequencer d_cosim (simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=1e-10)
+.model sequencer d_cosim (simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=20e-9)
 
 abridge_out   [pd_core_d s1_d s2_d s3_d s4_d ready_d] [pd_core_x s1_x s2_x s3_x s4_x ready_x] bridge_out
 .model bridge_out dac_bridge (out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=2e-10 t_fall=2e-10)

@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 120 {}
-T {@symname} -50 125 0 0 0.25 0.25 {}
+B 4 -60 -20 60 160 {}
+T {@symname} -50 165 0 0 0.25 0.25 {}
 T {@name} -50 -40 0 0 0.25 0.25 {}
 L 7 60 0 80 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=out dir=inout pinnumber=1}
@@ -35,14 +35,20 @@ L 7 -60 40 -80 40 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=s2 dir=in pinnumber=8}
 T {s2} -55 35 0 0 0.15 0.15 {}
 L 7 -60 60 -80 60 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=s3 dir=in pinnumber=9}
-T {s3} -55 55 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=s2_b dir=in pinnumber=9}
+T {s2_b} -55 55 0 0 0.15 0.15 {}
 L 7 -60 80 -80 80 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=s4 dir=in pinnumber=10}
-T {s4} -55 75 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=s3 dir=in pinnumber=10}
+T {s3} -55 75 0 0 0.15 0.15 {}
 L 7 -60 100 -80 100 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=s4_b dir=in pinnumber=11}
-T {s4_b} -55 95 0 0 0.15 0.15 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=s3_b dir=in pinnumber=11}
+T {s3_b} -55 95 0 0 0.15 0.15 {}
+L 7 -60 120 -80 120 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=s4 dir=in pinnumber=12}
+T {s4} -55 115 0 0 0.15 0.15 {}
+L 7 -60 140 -80 140 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=s4_b dir=in pinnumber=13}
+T {s4_b} -55 135 0 0 0.15 0.15 {}
 L 7 60 100 80 100 {}
-B 5 77.5 97.5 82.5 102.5 {name=vss dir=inout pinnumber=12}
+B 5 77.5 97.5 82.5 102.5 {name=vss dir=inout pinnumber=14}
 T {vss} 55 95 0 1 0.15 0.15 {}

@@ -9,7 +9,7 @@
 * floating hold node in the zeroing phase. Decks that use them set gmin
 * to 1e-15 S, so that the paths and not gmin set these nodes.
 
-.subckt core_fixed vdda vss s1 s1_b s2 s3 s4 s4_b vbg nbias ng ng_hold inject=0
+.subckt core_fixed vdda vss s1 s1_b s2 s2_b s3 s3_b s4 s4_b vbg nbias ng ng_hold inject=0
 
 * mirror and diode branches
 xmirror vdda vss pg a b top nbias vss vdda core_mirror
@@ -22,7 +22,7 @@ xhold   ng pg vss vss hold
 * error amplifier, injection in series with its input
 vinject inp a dc 0 ac {inject}
 xota    vdda vss inp inn out nbias ota
-xaz     out inn ng a b s1 s1_b s2 s3 s4 s4_b vss az_switch
+xaz     out inn ng a b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vss az_switch
 
 * start-up
 xstart  vdda vss vbg a pg ng vss vdda alive startup

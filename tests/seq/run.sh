@@ -3,7 +3,7 @@
 # run.sh    runs the sequencer testbenches in Icarus
 # ============================================================================
 # Usage: tests/seq/run.sh [RTL] [BUILD]
-# Prints "failures = N" and "unknown_outputs = N" and exits non-zero when
+# Prints "logic_failures = N" and "unknown_outputs = N" and exits non-zero when
 # either is non-zero or a testbench did not finish.
 
 set -u
@@ -22,7 +22,7 @@ if [ -z "$failures" ]; then
     echo "tb_sequencer did not finish" >&2
     failures=1
 fi
-echo "failures = $failures"
+echo "logic_failures = $failures"
 [ "$failures" -eq 0 ] || status=1
 
 # reset test

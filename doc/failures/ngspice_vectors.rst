@@ -1,0 +1,13 @@
+Post-processing traps in ngspice output
+=======================================
+
+Three bench faults came from how ngspice writes its results:
+
+- wrdata repeats a time point at every breakpoint, which broke
+  interpolation. The reader now drops repeated times and fails on time
+  that runs backwards.
+- Vectors made by .noise live in their own plots and lose their names when
+  the plot changes. The noise deck keeps each figure in a variable
+  (set name = $&vector) before it leaves the plot.
+- The phase of a loop gain read from cph can start at an offset of 360
+  degrees. The phase margin is folded into the range of -180 to 180 degrees.
