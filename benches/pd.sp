@@ -16,7 +16,7 @@ meas tran vref_awake_v avg v(vref) from=30u to=38u
 meas tran idd_pd avg i(vdda) from=70u to=100u
 meas tran vref_pd avg v(vref) from=90u to=100u
 let idd_pd_ua  = -idd_pd * 1e6
-let vref_pd_mv = vref_pd * 1e3
+let vref_pd_mv = abs(vref_pd) * 1e3
 print idd_pd_ua vref_pd_mv
 .endc
 .end

@@ -24,7 +24,7 @@ INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 
 # lines of an ngspice log that void a run
 FAILURE = re.compile(r"^\s*(error\b|.*\berror:|.*mismatched XSPICE|.*simulation\(s\) aborted|"
-                     r".*timestep too small|.*no such vector)", re.IGNORECASE)
+                     r".*timestep too small|.*no such vector|.*is not a valid .* line)", re.IGNORECASE)
 
 
 # one thread per run, as signoff runs its own decks

@@ -21,6 +21,7 @@ module sequencer (
     // ------------------------------------------------------------------------
 
     localparam int AMPLIFY_CYCLES = 27;
+    localparam int SETTLE_CYCLES  = 8;
     localparam int ZERO_CYCLES    = 3;
     localparam int ALIVE_CYCLES   = 2;
     localparam int READY_CYCLES   = 20;
@@ -75,6 +76,7 @@ module sequencer (
     logic [4:0] count, count_next;
     logic [4:0] wake_count;
     logic       started, started_next;
+    logic       settling, settling_next;
     logic       s1_next, s2_next, s3_next, s4_next;
 
     always_comb begin
@@ -92,10 +94,13 @@ module sequencer (
                     state_next = AMPLIFY;
                 else
                     state_next = WAKE_ZERO;
+            // The first amplify after a wake zero is cut short and followed
+            // by a zero taken with the loop settled, because the wake zero
+            // stores A where start-up left it and is off by a few mV.
             AMPLIFY:
                 if (!alive_sync)
                     state_next = RESTART_GAP;
-                else if (count == AMPLIFY_CYCLES - 1)
+                else if (count == (settling ? SETTLE_CYCLES : AMPLIFY_CYCLES) - 1)
                     state_next = AMPLIFY_GAP;
             AMPLIFY_GAP:
                 if (alive_sync)
@@ -121,7 +126,8 @@ module sequencer (
         if (state_next != state)
             count_next = 5'd0;
 
-        started_next = alive_sync && (started || state_next == AMPLIFY);
+        started_next  = alive_sync && (started || state_next == AMPLIFY);
+        settling_next = state_next == AMPLIFY && (state == WAKE_GAP || settling);
     end
 
     // Outputs are registered from the next state. s2 opening and s3 closing
@@ -151,6 +157,7 @@ module sequencer (
             count      <= 5'd0;
             wake_count <= 5'd0;
             started    <= 1'b0;
+            settling   <= 1'b0;
             s1         <= 1'b0;
             s2         <= 1'b0;
             s3         <= 1'b0;
@@ -159,7 +166,8 @@ module sequencer (
         end else begin
             state   <= state_next;
             count   <= count_next;
-            started <= started_next;
+            started  <= started_next;
+            settling <= settling_next;
             s1      <= s1_next;
             s2      <= s2_next;
             s3      <= s3_next;

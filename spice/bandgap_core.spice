@@ -17,6 +17,6 @@ xota    vdda vss a inn out nbias ota
 xaz     out inn ng a b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vss az_switch
 
 * start-up
-xstart  vdda vss vbg a pg ng pd pd_b alive startup
+xstart  vdda vss vbg a pg ng pd alive startup
 
 .ends bandgap_core

@@ -3,11 +3,12 @@
 * ============================================================================
 * The core of bandgap_core.spice with a source in series with the error
 * amplifier's non-inverting input, for loop gain, supply and noise runs.
-* Both bench-only DC paths are 1 GOhm: inn to B (with C_os, a pole at
-* 31 Hz) gives the held offset a defined operating point in the amplify
-* phase, and ng to ng_hold (with C_hold, 20 Hz) does the same for the
-* floating hold node in the zeroing phase. Decks that use them set gmin
-* to 1e-15 S, so that the paths and not gmin set these nodes.
+* Both bench-only DC paths are 10 MOhm and noiseless: inn to B, which lies
+* beside C_os and so adds no pole to the loop, and ng to ng_hold, a pole of
+* 1.9 kHz with C_hold, for the floating hold node in the zeroing phase.
+* 1 GOhm let about 11 pA of junction leakage at 125 C shift inn by 11 mV.
+* Decks that use them set gmin to 1e-15 S, so that the paths and not gmin
+* set these nodes.
 
 .subckt core_fixed vdda vss s1 s1_b s2 s2_b s3 s3_b s4 s4_b vbg nbias ng ng_hold inject=0
 
@@ -25,10 +26,10 @@ xota    vdda vss inp inn out nbias ota
 xaz     out inn ng a b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vss az_switch
 
 * start-up
-xstart  vdda vss vbg a pg ng vss vdda alive startup
+xstart  vdda vss vbg a pg ng vss alive startup
 
 * bench-only DC paths
-rinn    inn b 1G
-rhold   ng ng_hold 1G
+rinn    inn b 10meg noisy=0
+rhold   ng ng_hold 10meg noisy=0
 
 .ends core_fixed

@@ -18,7 +18,7 @@ def main(argv=None):
     parser.add_argument("low", help="waveforms at the low supply")
     parser.add_argument("high", help="waveforms at the high supply")
     parser.add_argument("--vdda", type=float, nargs=2, default=[3.0, 3.6])
-    parser.add_argument("--period", type=int, default=2)
+    parser.add_argument("--period", type=int, default=3)
     args = parser.parse_args(argv)
     try:
         low = vref_average(args.low, args.period, args.vdda[0])

@@ -28,7 +28,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--reading", nargs=2, action="append", required=True, metavar=("TEMPERATURE", "PATH"))
     parser.add_argument("--vdda", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
-    parser.add_argument("--period", type=int, default=2)
+    parser.add_argument("--period", type=int, default=3)
     args = parser.parse_args(argv)
     try:
         if args.vdda != args.vdda:

@@ -46,7 +46,7 @@ def figures(path, period_number, vdda, vddl):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("path")
-    parser.add_argument("--period", type=int, default=2, help="rising edge of s4 that opens the window")
+    parser.add_argument("--period", type=int, default=3, help="rising edge of s4 that opens the window")
     parser.add_argument("--vdda", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--vddl", type=float, default=float(os.environ.get("SIGNOFF_VDDL", "nan")))
     args = parser.parse_args(argv)

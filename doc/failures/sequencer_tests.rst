@@ -9,7 +9,9 @@ Sequencer testbench and co-simulation faults
   already known. It now raises PD before any edge.
 - Icarus misses an edge that is present when its processes start. The
   decks raise PD at 10 ns rather than at time zero.
-- $ROOT is expanded only in the deck itself, not in included files, so the
-  path of the Icarus image is rewritten when a deck is run outside signoff.
-- A deck with both .tran and a control-section tran ran the transient twice
-  in batch mode. Each deck now has exactly one.
+- The path of the Icarus image is written with $ROOT, which only signoff
+  replaces. A deck run outside signoff by benches/points.py has its project
+  includes written in place with $ROOT replaced.
+- In batch mode a control section that says `run` repeats the analysis of
+  a .tran line. The co-simulation deck keeps its .tran line and a control
+  section without `run`.

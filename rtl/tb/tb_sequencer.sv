@@ -35,6 +35,7 @@ module tb_sequencer;
     logic [3:0] phase, phase_last;
     int         run_length;
     logic       alive_steady;
+    logic       wake_pending, settling_amplify;
 
     assign phase = {s1, s2, s3, s4};
 
@@ -42,7 +43,13 @@ module tb_sequencer;
         phase_last   = 4'b0000;
         run_length   = 0;
         alive_steady = 1'b0;
+        wake_pending = 1'b1;
+        settling_amplify = 1'b0;
     end
+
+    // every release and every restart is a wake, whose first amplify is short
+    always @(negedge pd_core or negedge dut.alive_sync)
+        wake_pending = 1'b1;
 
     function automatic string name(input logic [3:0] value);
         case (value)
@@ -88,8 +95,13 @@ module tb_sequencer;
                     fail($sformatf("%s followed by %s", name(phase_last), name(phase)));
                 if ((phase_last == 4'b0100 || phase_last == 4'b0010) && run_length != 1)
                     fail($sformatf("%s lasted %0d cycles", name(phase_last), run_length));
-                if (alive_steady && phase_last == 4'b0011 && run_length != 27)
-                    fail($sformatf("amplify lasted %0d cycles", run_length));
+                if (alive_steady && phase_last == 4'b0011 && run_length != (settling_amplify ? 8 : 27))
+                    fail($sformatf("%s amplify lasted %0d cycles", settling_amplify ? "settling" : "periodic",
+                                   run_length));
+                if (phase == 4'b0011) begin
+                    settling_amplify = wake_pending;
+                    wake_pending = 1'b0;
+                end
                 run_length = 1;
                 alive_steady = alive && dut.alive_sync;
             end else begin
@@ -107,9 +119,13 @@ module tb_sequencer;
 
     always @(posedge s3) begin
         #1;
-        if (period_steady && last_s3_rise >= 0 && edge_count - last_s3_rise != 32)
-            fail($sformatf("auto-zero period of %0d cycles", edge_count - last_s3_rise));
-        last_s3_rise = period_steady ? edge_count : -1;
+        if (wake_pending) begin
+            last_s3_rise = -1;
+        end else begin
+            if (period_steady && last_s3_rise >= 0 && edge_count - last_s3_rise != 32)
+                fail($sformatf("auto-zero period of %0d cycles", edge_count - last_s3_rise));
+            last_s3_rise = period_steady ? edge_count : -1;
+        end
     end
 
     always @(posedge s1) begin

@@ -9,7 +9,7 @@ from schgen import Schematic
 
 cell = Schematic("startup",
                  [("vdda", "inout"), ("vss", "inout"), ("vbg", "in"), ("a", "in"), ("pg", "in"),
-                  ("ng", "inout"), ("pd", "in"), ("pd_b", "in"), ("alive", "out")],
+                  ("ng", "inout"), ("pd", "in"), ("alive", "out")],
                  "comparator of vbg against A, injector into ng")
 
 # trickle tail, works with no core current
@@ -30,12 +30,16 @@ cell.add("pfet_g5v0d10v5", "MIV1", ["cmp", "vbg", "tail", "vdda"], W=2, L=2)
 # mirror load
 cell.add("nfet_g5v0d10v5", "MLS", ["sense", "sense", "vss", "vss"], W=1, L=4, note="load diode")
 cell.add("nfet_g5v0d10v5", "MLC", ["cmp", "sense", "vss", "vss"], W=1, L=4)
-cell.add("pfet_g5v0d10v5", "MCPD", ["cmp", "pd_b", "vdda", "vdda"], W=0.42, L=1, note="inject state held in power-down")
 
 # alive stage, a common-source NMOS because cmp only swings up to the tail
 cell.add("nfet_g5v0d10v5", "MAN", ["alive", "cmp", "vss", "vss"], W=1, L=1, note="pulls alive low while injecting")
 cell.add("pfet_g5v0d10v5", "MAP", ["alive_load", "vss", "vdda", "vdda"], W=0.42, L=20, note="about 1.6 uA, drawn only while injecting")
 cell.add("pfet_g5v0d10v5", "MAPD", ["alive", "pd", "alive_load", "vdda"], W=0.42, L=1, note="no load current in power-down")
+
+# The comparator is left floating in power-down. A pull-up on cmp fed the
+# off tail backwards through the vbg pair and drew 23 uA through the load
+# diode, so alive itself is held low, which is the injecting state.
+cell.add("nfet_g5v0d10v5", "MAPDN", ["alive", "pd", "vss", "vss"], W=0.42, L=1, note="alive low in power-down")
 
 # injector into ng
 cell.add("pfet_g5v0d10v5", "MJ", ["inject", "alive", "vdda", "vdda"], W=0.42, L=20, note="about 1.6 uA, ng rises 0.2 V/us")
