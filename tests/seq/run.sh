@@ -21,30 +21,25 @@ mkdir -p "$build"
 status=0
 unfinished=0
 
-# main testbench
-if iverilog -g2012 -o "$build/tb_sequencer.vvp" "$rtl" "$root/rtl/tb/tb_sequencer.sv" &&
-   vvp -n "$build/tb_sequencer.vvp" > "$build/tb_sequencer.log" 2>&1; then :; fi
-failures=$(sed -n 's/^failures = \([0-9]*\)$/\1/p' "$build/tb_sequencer.log" 2>/dev/null)
-grep '^FAIL' "$build/tb_sequencer.log" 2>/dev/null | head -20
-if [ -z "$failures" ]; then
-    echo "tb_sequencer did not finish" >&2
-    failures=1
-    unfinished=1
-fi
-echo "logic_failures = $failures"
-[ "$failures" -eq 0 ] || status=1
+# run_testbench NAME SUMMARY FIGURE: runs rtl/tb/NAME.sv against the RTL and
+# prints the number on its SUMMARY line as FIGURE
+run_testbench() {
+    if iverilog -g2012 -o "$build/$1.vvp" "$rtl" "$root/rtl/tb/$1.sv" &&
+       vvp -n "$build/$1.vvp" > "$build/$1.log" 2>&1; then :; fi
+    grep '^FAIL' "$build/$1.log" 2>/dev/null | head -20
+    count=$(sed -n "s/^$2 = \([0-9]*\)\$/\1/p" "$build/$1.log" 2>/dev/null)
+    if [ -z "$count" ]; then
+        echo "$1 did not finish" >&2
+        unfinished=1
+        status=1
+        return
+    fi
+    echo "$3 = $count"
+    [ "$count" -eq 0 ] || status=1
+}
 
-# reset test
-if iverilog -g2012 -o "$build/tb_sequencer_reset.vvp" "$rtl" "$root/rtl/tb/tb_sequencer_reset.sv" &&
-   vvp -n "$build/tb_sequencer_reset.vvp" > "$build/tb_sequencer_reset.log" 2>&1; then :; fi
-unknown=$(sed -n 's/^unknown_outputs = \([0-9]*\)$/\1/p' "$build/tb_sequencer_reset.log" 2>/dev/null)
-if [ -z "$unknown" ]; then
-    echo "tb_sequencer_reset did not finish" >&2
-    unknown=6
-    unfinished=1
-fi
-echo "unknown_outputs = $unknown"
-[ "$unknown" -eq 0 ] || status=1
+run_testbench tb_sequencer failures logic_failures
+run_testbench tb_sequencer_reset unknown_outputs unknown_outputs
 
 if [ "$bench" -eq 1 ]; then
     exit $unfinished
