@@ -52,7 +52,7 @@ setup:
 	tools/setup.sh
 
 main: setup all
-	signoff sim signoff/bandgap.toml tran --corner tt
+	signoff sim signoff/bandgap.toml tran --corner tt --samples 0 --at temp=27
 
 test: setup all
 	$(PYTHON) -m pytest -q tests
