@@ -24,6 +24,7 @@ unfinished=0
 # run_testbench NAME SUMMARY FIGURE: runs rtl/tb/NAME.sv against the RTL and
 # prints the number on its SUMMARY line as FIGURE
 run_testbench() {
+    rm -f "$build/$1.vvp" "$build/$1.log"
     if iverilog -g2012 -o "$build/$1.vvp" "$rtl" "$root/rtl/tb/$1.sv" &&
        vvp -n "$build/$1.vvp" > "$build/$1.log" 2>&1; then :; fi
     grep '^FAIL' "$build/$1.log" 2>/dev/null | head -20
