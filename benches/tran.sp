@@ -3,6 +3,9 @@
 * tran.sp    whole-macro transient at one corner
 * ============================================================================
 
+* The tc and line benches run this same deck once per temperature or supply
+* through benches/points.py.
+
 .include $ROOT/benches/lib/macro.spice
 
 .param vdd=3.3 vddl=1.8

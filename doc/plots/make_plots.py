@@ -41,7 +41,7 @@ def tran_plot(run):
 def tc_plot(run):
     figure, axis = plt.subplots(figsize=(4.5, 3))
     for corner, vdda in CORNERS.items():
-        values = [vref_average(os.path.join(run, "spec", "tc", corner, f"temp_{t}", "tc.txt"), 3, vdda)
+        values = [vref_average(os.path.join(run, "spec", "tc", corner, f"temp_{t}", "tran.txt"), 3, vdda)
                   for t in TEMPERATURES]
         axis.plot(TEMPERATURES, values, marker="o", label=corner)
     axis.set(xlabel="temperature (C)", ylabel="VREF (V)", title="VREF, schematic (tc bench)")
