@@ -93,8 +93,11 @@ def run(deck, points, env):
     folder = env.get("SIGNOFF_DIR")
     if not (header_path and netlist and folder):
         raise PointError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
-    with open(header_path) as handle:
-        header = handle.read().splitlines()
+    try:
+        with open(header_path) as handle:
+            header = handle.read().splitlines()
+    except OSError as error:
+        raise PointError(f"cannot read {header_path}: {error.strerror}") from None
     body = inline(deck)
     failed = []
     for name, value in points:

@@ -164,14 +164,14 @@ module sequencer (
             s4         <= 1'b0;
             ready      <= 1'b0;
         end else begin
-            state   <= state_next;
-            count   <= count_next;
+            state    <= state_next;
+            count    <= count_next;
             started  <= started_next;
             settling <= settling_next;
-            s1      <= s1_next;
-            s2      <= s2_next;
-            s3      <= s3_next;
-            s4      <= s4_next;
+            s1       <= s1_next;
+            s2       <= s2_next;
+            s3       <= s3_next;
+            s4       <= s4_next;
 
             // The wake count restarts with the wake sequence when alive falls.
             if (!alive_sync && state != WAKE_ZERO)

@@ -104,6 +104,13 @@ def test_run_needs_the_signoff_environment(tmp_path):
         points.run(str(tmp_path / "deck.sp"), [("temp", 27.0)], {})
 
 
+def test_run_missing_header_fails(tmp_path):
+    environment = {"SIGNOFF_HEADER": str(tmp_path / "absent.spice"),
+                   "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path)}
+    with pytest.raises(PointError):
+        points.run(str(tmp_path / "deck.sp"), [("temp", 27.0)], environment)
+
+
 def _environment(tmp_path):
     (tmp_path / "header.spice").write_text("\n".join(HEADER) + "\n")
     (tmp_path / "cells.spice").write_text("* no cells\n")
