@@ -1,7 +1,7 @@
 Post-processing traps in ngspice output
 =======================================
 
-Three bench faults came from how ngspice writes its results:
+Four bench faults came from how ngspice reads decks and writes results:
 
 - wrdata repeats a time point at every breakpoint, which broke
   interpolation. The reader now drops repeated times and fails on time
@@ -11,3 +11,6 @@ Three bench faults came from how ngspice writes its results:
   (set name = $&vector) before it leaves the plot.
 - The phase of a loop gain read from cph can start at an offset of 360
   degrees. The phase margin is folded into the range of -180 to 180 degrees.
+- ngspice warns about a malformed instance line (a resistor without a
+  value, say), drops it and runs on. The point runner treats that warning,
+  like any error line, as a failed run.

@@ -15,3 +15,9 @@ Sequencer testbench and co-simulation faults
 - In batch mode a control section that says `run` repeats the analysis of
   a .tran line. The co-simulation deck keeps its .tran line and a control
   section without `run`.
+- As a signoff bench, the runner first exited non-zero when a testbench
+  reported failures, so a planted sequencer fault voided the run instead
+  of failing the row. With --bench it now exits non-zero only when a
+  testbench did not finish, and the figures report the failures.
+- The runner read the summary from the previous log when a testbench no
+  longer compiled. It now removes the image and log before each run.

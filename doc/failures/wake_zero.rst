@@ -8,7 +8,8 @@ When the C_os plate then moves from that A to the settled B, about 2 % of
 the step stays on the stored offset (roughly 0.1 pF on inn against C_os).
 The first amplify phase ran 1.5 to 4 mV away from the settled VREF. With
 the larger reconnection dip of the first circuit, wake-up at 125 C took
-42.6 us at tt and 41.5 us at ff_hot, and the period measured after the
+42.6 us at tt and 41.5 us at ff_hot (tran bench, schematic, before the
+plate-switch dummies), and the period measured after the
 first periodic zero held its correction step.
 
 The first amplify phase after a wake-up is now 8 cycles, long enough for

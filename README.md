@@ -81,7 +81,7 @@ The noise figure adds the sampled kT/C of C_os to the .noise result of the
 amplify phase (0.88 and 1.86 uV/rtHz at tt), because ngspice has no
 periodic noise analysis. It is an estimate.
 
-One tran run at tt takes 25 s of CPU on one thread.
+One tran run at tt takes 25 s of CPU on one thread (ngspice run alone on the deck of a tt run of the tran bench, timed by /usr/bin/time).
 
 Figure 1 shows the whole macro waking up at tt and the auto-zero period
 over which its figures are taken. Figure 2 shows VREF against temperature
