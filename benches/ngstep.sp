@@ -18,7 +18,7 @@ vng   ng   0 dc 0.65
 xzero vdda 0 on 0 on 0 0 on 0 on vbg nbias ng ng core_fixed
 
 * C_hold alone, for its value at this corner
-xhold hold_top 0 0 0 hold
+xhold hold_top 0 0 0 cowbird_hold
 vhold hold_top 0 dc 0 ac 1
 
 .option gmin=1e-15

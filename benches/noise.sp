@@ -16,7 +16,7 @@ von   on   0 {vdd}
 
 * amplify phase: S3 and S4 closed
 xamp  vdda 0 0 on 0 on on 0 on 0 vbg nbias ng ng core_fixed
-xbuf  vdda 0 vbg vref nbias 0 on buffer
+xbuf  vdda 0 vbg vref nbias 0 on cowbird_buffer
 cload vref 0 2p
 
 * a copy of one quarter of C_os at this corner, for its value

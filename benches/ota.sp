@@ -26,20 +26,20 @@ xdiode nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=1 nf=1 ad=0.29 as=0.29
 * ----------------------------------------------------------------------------
 xlz  az nbz vdda core_leg
 vcur vdda vddz 0
-xz   vddz 0 az innz outz nbz ota
+xz   vddz 0 az innz outz nbz cowbird_ota
 ez   fbz 0 outz 0 1
 lz   fbz innz 1e6
 cz   innz drive 1
 
 xlh  ah nbh vdda core_leg
-xh   vdda 0 ah innh outh nbh ota
+xh   vdda 0 ah innh outh nbh cowbird_ota
 eh   fbh 0 outh 0 1
 vsh  fbh fbsh dc {swing}
 lh   fbsh innh 1e6
 ch   innh drive 1
 
 xll  al nbl vdda core_leg
-xl   vdda 0 al innl outl nbl ota
+xl   vdda 0 al innl outl nbl cowbird_ota
 el   fbl 0 outl 0 1
 vsl  fbsl fbl dc {swing}
 ll   fbsl innl 1e6
@@ -49,7 +49,7 @@ cl   innl drive 1
 * Transconductance, output shorted at AC
 * ----------------------------------------------------------------------------
 xlg  ag nbg vdda core_leg
-xg   vdda 0 ag inng outg nbg ota
+xg   vdda 0 ag inng outg nbg cowbird_ota
 eg   fbg 0 outg 0 1
 lg   fbg inng 1e6
 cg   inng drive 1
@@ -63,8 +63,8 @@ vsense sense 0 0
 * feeds the output back into inp through A, so both inputs are broken and the
 * return ratio is taken on their difference.
 xls  as nbs vdda core_leg
-xs   vdda 0 inpb innb outs nbs ota
-xsw  outs inns as as as vdda 0 vdda 0 0 vdda 0 vdda 0 az_switch
+xs   vdda 0 inpb innb outs nbs cowbird_ota
+xsw  outs inns as as as vdda 0 vdda 0 0 vdda 0 vdda 0 cowbird_az_switch
 * The break elements are 1 kH and 1 uF, a resonance at 5 Hz. With 1 MH and
 * 1 F the admittances span 23 decades at 100 MHz and the solution turns to
 * noise above 30 kHz.

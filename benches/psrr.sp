@@ -12,7 +12,7 @@ von   on   0 {vdd}
 
 * amplify phase: S3 and S4 closed
 xamp  vdda 0 0 on 0 on on 0 on 0 vbg nbias ng ng core_fixed
-xbuf  vdda 0 vbg vref nbias 0 on buffer
+xbuf  vdda 0 vbg vref nbias 0 on cowbird_buffer
 cload vref 0 2p
 
 * operating point near the one that the whole-macro transient settles to

@@ -6,7 +6,7 @@ seq_cosim: sequencer co-simulation through the level shifters
 .param vdd=3.3
 .param vddl=1.8
 
-.include $ROOT/spice/control.spice
+.include $ROOT/spice/cowbird_control.spice
 .option reltol=1e-4 vntol=1e-8 chgtol=1e-18
 
 * ----------------------------------------------------------------------------
@@ -27,7 +27,7 @@ rpd      pd_in    pd 1k
 valive   alive_in 0 pwl(0 0 6u 0 6.005u {vdd} 50u {vdd} 50.005u 0 60u 0 60.005u {vdd})
 ralive   alive_in alive 1k
 
-xcontrol vdda vddl 0 clk pd alive ready pd_a pd_a_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b control
+xcontrol vdda vddl 0 clk pd alive ready pd_a pd_a_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b cowbird_control
 
 * ----------------------------------------------------------------------------
 * Loads

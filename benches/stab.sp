@@ -25,7 +25,7 @@ xzero vdda 0 on 0 on 0 0 on 0 on vbg_zero nbias_zero ng_zero ng core_fixed injec
 * injection does not reach its bias
 vbuf  buffer_src 0 dc 1.05 ac 1
 rtap  buffer_src buffer_in 510k
-xbuf  vdda 0 buffer_in vref nbias_zero 0 vdda buffer
+xbuf  vdda 0 buffer_in vref nbias_zero 0 vdda cowbird_buffer
 cload vref 0 2p
 
 * operating point near the one that the whole-macro transient settles to

@@ -3,7 +3,7 @@
 * startup.sp    power-up of the whole macro from VDDA
 * ============================================================================
 
-.include $ROOT/spice/bandgap.spice
+.include $ROOT/spice/cowbird_bandgap.spice
 
 .param vdd=3.3 vddl=1.8 ramp=20u
 
@@ -14,7 +14,7 @@ rclk  clk_in clk 1k
 vpd   pd_in  0 pwl(0 0 0.5u 0 0.505u {vddl} 2u {vddl} 2.005u 0)
 rpd   pd_in  pd 1k
 
-xdut  vdda vddl 0 clk pd vref ready bandgap
+xdut  vdda vddl 0 clk pd vref ready cowbird_bandgap
 
 * DAC load
 cload vref 0 2p

@@ -1,7 +1,7 @@
 * ============================================================================
 * fixed_phase.spice    bandgap core held in one auto-zero phase
 * ============================================================================
-* The core of bandgap_core.spice with a source in series with the error
+* The core of cowbird_bandgap_core.spice with a source in series with the error
 * amplifier's non-inverting input, for loop gain, supply and noise runs.
 * Both bench-only DC paths are 10 MOhm and noiseless: inn to B, which lies
 * beside C_os and so adds no pole to the loop, and ng to ng_hold, a pole of
@@ -13,20 +13,20 @@
 .subckt core_fixed vdda vss s1 s1_b s2 s2_b s3 s3_b s4 s4_b vbg nbias ng ng_hold inject=0
 
 * mirror and diode branches
-xmirror vdda vss pg a b top nbias vss vdda core_mirror
-xpnp    a e8 vss pnp_array
-xres    a b e8 top vbg vss res_array
+xmirror vdda vss pg a b top nbias vss vdda cowbird_core_mirror
+xpnp    a e8 vss cowbird_pnp_array
+xres    a b e8 top vbg vss cowbird_res_array
 
 * master sink and hold
-xhold   ng pg vss vss hold
+xhold   ng pg vss vss cowbird_hold
 
 * error amplifier, injection in series with its input
 vinject inp a dc 0 ac {inject}
-xota    vdda vss inp inn out nbias ota
-xaz     out inn ng a b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vss az_switch
+xota    vdda vss inp inn out nbias cowbird_ota
+xaz     out inn ng a b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vss cowbird_az_switch
 
 * start-up
-xstart  vdda vss vbg a pg ng vss alive startup
+xstart  vdda vss vbg a pg ng vss alive cowbird_startup
 
 * bench-only DC paths
 rinn    inn b 10meg noisy=0

@@ -4,7 +4,7 @@
 * The including deck drives pd_in. It raises PD after time zero, because
 * Icarus misses an edge that is already there when its processes start.
 
-.include $ROOT/spice/bandgap.spice
+.include $ROOT/spice/cowbird_bandgap.spice
 
 vdda  vdda   0 {vdd}
 vddl  vddl   0 {vddl}
@@ -14,7 +14,7 @@ vclk  clk_in 0 pulse(0 {vddl} 0.5u 5n 5n 495n 1u)
 rclk  clk_in clk 1k
 rpd   pd_in  pd 1k
 
-xdut  vdda vddl 0 clk pd vref ready bandgap
+xdut  vdda vddl 0 clk pd vref ready cowbird_bandgap
 
 * DAC load
 cload vref 0 2p

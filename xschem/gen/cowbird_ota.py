@@ -1,5 +1,5 @@
 # ============================================================================
-# ota.py    folded-cascode error amplifier schematic
+# cowbird_ota.py    folded-cascode error amplifier schematic
 # ============================================================================
 import os
 import sys
@@ -9,7 +9,7 @@ from schgen import Schematic
 
 PFET, NFET, NATIVE = "pfet_g5v0d10v5", "nfet_g5v0d10v5", "nfet_05v0_nvt"
 
-cell = Schematic("ota", [("vdda", "inout"), ("vss", "inout"), ("inp", "in"), ("inn", "in"),
+cell = Schematic("cowbird_ota", [("vdda", "inout"), ("vss", "inout"), ("inp", "in"), ("inn", "in"),
                          ("out", "out"), ("nbias", "in")],
                  "PMOS-input folded cascode")
 

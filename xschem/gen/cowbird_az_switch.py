@@ -1,5 +1,5 @@
 # ============================================================================
-# az_switch.py    offset-storage capacitor and auto-zero switches
+# cowbird_az_switch.py    offset-storage capacitor and auto-zero switches
 # ============================================================================
 import os
 import sys
@@ -9,7 +9,7 @@ from schgen import Schematic
 
 NFET = "nfet_g5v0d10v5"
 
-cell = Schematic("az_switch", [("out", "inout"), ("inn", "inout"), ("ng", "inout"), ("a", "inout"),
+cell = Schematic("cowbird_az_switch", [("out", "inout"), ("inn", "inout"), ("ng", "inout"), ("a", "inout"),
                                ("b", "inout"), ("s1", "in"), ("s1_b", "in"), ("s2", "in"),
                                ("s2_b", "in"), ("s3", "in"), ("s3_b", "in"), ("s4", "in"),
                                ("s4_b", "in"), ("vss", "inout")],

@@ -1,5 +1,5 @@
 # ============================================================================
-# core_mirror.py    PMOS mirror of the bandgap core schematic
+# cowbird_core_mirror.py    PMOS mirror of the bandgap core schematic
 # ============================================================================
 import os
 import sys
@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from schgen import Schematic
 
-cell = Schematic("core_mirror",
+cell = Schematic("cowbird_core_mirror",
                  [("vdda", "inout"), ("vss", "inout"), ("pg", "inout"), ("a", "out"), ("b", "out"),
                   ("out", "out"), ("nbias", "out"), ("pd", "in"), ("pd_b", "in")],
                  "master, legs A, B, out and bias leg")

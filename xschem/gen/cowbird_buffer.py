@@ -1,5 +1,5 @@
 # ============================================================================
-# buffer.py    unity-gain VREF output buffer schematic
+# cowbird_buffer.py    unity-gain VREF output buffer schematic
 # ============================================================================
 import os
 import sys
@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from schgen import Schematic
 
-cell = Schematic("buffer",
+cell = Schematic("cowbird_buffer",
                  [("vdda", "inout"), ("vss", "inout"), ("inp", "in"), ("out", "out"),
                   ("nbias", "in"), ("pd", "in"), ("pd_b", "in")],
                  "PMOS-input two-stage Miller follower")

@@ -1,5 +1,5 @@
 # ============================================================================
-# startup.py    dead-band start-up and alive flag schematic
+# cowbird_startup.py    dead-band start-up and alive flag schematic
 # ============================================================================
 import os
 import sys
@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from schgen import Schematic
 
-cell = Schematic("startup",
+cell = Schematic("cowbird_startup",
                  [("vdda", "inout"), ("vss", "inout"), ("vbg", "in"), ("a", "in"), ("pg", "in"),
                   ("ng", "inout"), ("pd", "in"), ("alive", "out")],
                  "comparator of vbg against A, injector into ng")

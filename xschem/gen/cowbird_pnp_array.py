@@ -1,5 +1,5 @@
 # ============================================================================
-# pnp_array.py    1:8 pnp_05v5 array with dummy ring schematic
+# cowbird_pnp_array.py    1:8 pnp_05v5 array with dummy ring schematic
 # ============================================================================
 import os
 import sys
@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from schgen import Schematic
 
-cell = Schematic("pnp_array", [("e1", "inout"), ("e8", "inout"), ("vss", "inout")],
+cell = Schematic("cowbird_pnp_array", [("e1", "inout"), ("e8", "inout"), ("vss", "inout")],
                  "Q1 centre, Q8 around it, dummy ring")
 
 # Q1 in the centre of the 3 x 3 core

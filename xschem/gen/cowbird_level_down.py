@@ -1,11 +1,11 @@
 # ============================================================================
-# level_down.py    VDDA to VDDL down-shifter for the alive flag
+# cowbird_level_down.py    VDDA to VDDL down-shifter for the alive flag
 # ============================================================================
 import os, sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from schgen import Schematic
 
-cell = Schematic("level_down",
+cell = Schematic("cowbird_level_down",
                  [("vdda", "inout"), ("vddl", "inout"), ("vss", "inout"),
                   ("in", "in"), ("out", "out")],
                  "VDDA to VDDL down-shifter")

@@ -1,11 +1,11 @@
 # ============================================================================
-# level_shifter.py    VDDL to VDDA cross-coupled level shifter
+# cowbird_level_shifter.py    VDDL to VDDA cross-coupled level shifter
 # ============================================================================
 import os, sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from schgen import Schematic
 
-cell = Schematic("level_shifter",
+cell = Schematic("cowbird_level_shifter",
                  [("vdda", "inout"), ("vddl", "inout"), ("vss", "inout"),
                   ("in", "in"), ("out", "out"), ("out_b", "out")],
                  "cross-coupled VDDL to VDDA level shifter")

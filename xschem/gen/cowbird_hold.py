@@ -1,5 +1,5 @@
 # ============================================================================
-# hold.py    native sink, degeneration and hold capacitor schematic
+# cowbird_hold.py    native sink, degeneration and hold capacitor schematic
 # ============================================================================
 import os
 import sys
@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from schgen import Schematic
 
-cell = Schematic("hold", [("ng", "inout"), ("pg", "inout"), ("pd", "in"), ("vss", "inout")],
+cell = Schematic("cowbird_hold", [("ng", "inout"), ("pg", "inout"), ("pd", "in"), ("vss", "inout")],
                  "master sink with C_hold")
 
 # master sink

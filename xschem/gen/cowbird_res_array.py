@@ -1,5 +1,5 @@
 # ============================================================================
-# res_array.py    res_high_po strings of the bandgap core schematic
+# cowbird_res_array.py    res_high_po strings of the bandgap core schematic
 # ============================================================================
 import os
 import sys
@@ -17,7 +17,7 @@ FINE_SEGMENTS = 16
 TAP = 10                     # fine segments below vbg, chosen at tt
 R3A_SEGMENTS = 2
 
-cell = Schematic("res_array", [("a", "inout"), ("b", "inout"), ("e8", "inout"), ("top", "inout"),
+cell = Schematic("cowbird_res_array", [("a", "inout"), ("b", "inout"), ("e8", "inout"), ("top", "inout"),
                                ("vbg", "out"), ("vss", "inout")],
                  "R1, R2a, R2b and the tapped R3 string")
 

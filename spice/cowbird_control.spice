@@ -1,8 +1,8 @@
 * ============================================================================
-* control.spice    sequencer co-simulation with its level shifters
+* cowbird_control.spice    sequencer co-simulation with its level shifters
 * ============================================================================
 
-.subckt control vdda vddl vss clk pd alive ready pd_a pd_a_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b
+.subckt cowbird_control vdda vddl vss clk pd alive ready pd_a pd_a_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b
 
 * ----------------------------------------------------------------------------
 * Inputs
@@ -11,7 +11,7 @@
 * CLK goes straight to the bridge: a transistor-level receiver on it costs
 * about 200 time steps at every edge, five times the run time of the macro.
 xbuffer_pd    pd    vss vss vddl vddl pd_l    sky130_fd_sc_hd__buf_2
-xalive        vdda vddl vss alive alive_l     level_down
+xalive        vdda vddl vss alive alive_l     cowbird_level_down
 
 * Both thresholds are equal so the bridge never passes an unknown clock,
 * which Icarus would take as an extra rising edge.
@@ -47,10 +47,10 @@ xbuffer_ready   ready_x   vss vss vddl vddl ready     sky130_fd_sc_hd__buf_2
 * Level shifters
 * ----------------------------------------------------------------------------
 
-xshift_pd     vdda vddl vss pd_core_l pd_a pd_a_b level_shifter
-xshift_s1     vdda vddl vss s1_l      s1   s1_b   level_shifter
-xshift_s2     vdda vddl vss s2_l      s2   s2_b   level_shifter
-xshift_s3     vdda vddl vss s3_l      s3   s3_b   level_shifter
-xshift_s4     vdda vddl vss s4_l      s4   s4_b   level_shifter
+xshift_pd     vdda vddl vss pd_core_l pd_a pd_a_b cowbird_level_shifter
+xshift_s1     vdda vddl vss s1_l      s1   s1_b   cowbird_level_shifter
+xshift_s2     vdda vddl vss s2_l      s2   s2_b   cowbird_level_shifter
+xshift_s3     vdda vddl vss s3_l      s3   s3_b   cowbird_level_shifter
+xshift_s4     vdda vddl vss s4_l      s4   s4_b   cowbird_level_shifter
 
-.ends control
+.ends cowbird_control

@@ -1,0 +1,22 @@
+* ============================================================================
+* cowbird_bandgap_core.spice    auto-zeroed bandgap core
+* ============================================================================
+
+.subckt cowbird_bandgap_core vdda vss pd pd_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vbg alive nbias
+
+* mirror and diode branches
+xmirror vdda vss pg a b top nbias pd pd_b cowbird_core_mirror
+xpnp    a e8 vss cowbird_pnp_array
+xres    a b e8 top vbg vss cowbird_res_array
+
+* master sink and hold
+xhold   ng pg pd vss cowbird_hold
+
+* error amplifier with offset storage
+xota    vdda vss a inn out nbias cowbird_ota
+xaz     out inn ng a b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vss cowbird_az_switch
+
+* start-up
+xstart  vdda vss vbg a pg ng pd alive cowbird_startup
+
+.ends cowbird_bandgap_core
