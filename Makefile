@@ -12,10 +12,10 @@ CELLS        := $(filter-out schgen,$(basename $(notdir $(CELL_SCRIPTS))))
 SCHEMATICS   := $(CELLS:%=xschem/%.sch)
 NETLISTS     := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all schematics netlists rtl clean
+.PHONY: all schematics netlists rtl layout clean
 .SECONDARY:
 
-all: netlists rtl
+all: netlists rtl layout
 
 # ----------------------------------------------------------------------------
 # Leaf cells
@@ -37,6 +37,23 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	    $(BUILD)/xschem/$*.raw.spice > $@
 	rm -f $(BUILD)/xschem/$*.raw.spice
+
+# ----------------------------------------------------------------------------
+# Layout of the core
+# ----------------------------------------------------------------------------
+# Each layout/CELL.tcl draws CELL in Magic with the kit's device procedures
+# and writes build/layout/CELL.mag and CELL.gds.
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/cowbird_*.tcl))
+
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 \
+	    || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "error: layout/$*.tcl wrote no $@"; tail -20 $(BUILD)/layout/$*.log; exit 1; }
 
 clean:
 	rm -rf $(BUILD)
