@@ -10,7 +10,6 @@ whose charge it cancels and its gate on the complement of its switch.} -200 -230
 T {Zero phase (S1, S2)} -200 -140 0 0 0.45 0.45 {layer=4}
 T {Amplify phase (S3, S4)} -100 430 0 0 0.45 0.45 {layer=4}
 T {C_os} 360 170 0 0 0.45 0.45 {layer=4}
-T {Estimated wire loads, dropped once the layout is extracted (0.1 fF per um of route, at least 2 fF per net that leaves a group)} -200 820 0 0 0.3 0.3 {layer=8}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MS1
 W=0.6
 L=0.5
@@ -54,8 +53,7 @@ C {lab_pin.sym} 290 0 0 1 {name=l2 sig_type=std_logic lab=vss}
 N 260 -30 260 -60 {lab=inn}
 C {lab_pin.sym} 260 -60 0 0 {name=l3 sig_type=std_logic lab=inn}
 N 20 30 20 120 {lab=inn}
-N 20 120 140 120 {lab=inn}
-N 140 120 260 120 {lab=inn}
+N 20 120 260 120 {lab=inn}
 N 260 30 260 120 {lab=inn}
 N 260 120 400 120 {lab=inn}
 N 400 120 540 120 {lab=inn}
@@ -138,8 +136,7 @@ N 820 270 820 360 {lab=plate}
 N 400 360 540 360 {lab=plate}
 N 540 360 680 360 {lab=plate}
 N 680 360 820 360 {lab=plate}
-N 820 360 860 360 {lab=plate}
-N 860 360 960 360 {lab=plate}
+N 820 360 960 360 {lab=plate}
 C {lab_pin.sym} 960 360 0 1 {name=l7 sig_type=std_logic lab=plate}
 N 960 30 960 360 {lab=plate}
 N 960 360 960 570 {lab=plate}
@@ -239,20 +236,3 @@ C {iopin.sym} 320 680 0 0 {name=p2 lab=ng}
 C {iopin.sym} 520 620 0 1 {name=p13 lab=vss}
 N 520 620 560 620 {lab=vss}
 C {lab_pin.sym} 560 620 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {capa.sym} 140 150 0 0 {name=CW_inn value=4f m=1}
-N 140 180 140 200 {lab=vss}
-C {lab_pin.sym} 140 200 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {4 fF: 40 um, C_os across
-the dummy ring to S1} 60 210 0 0 0.25 0.25 {layer=8}
-C {capa.sym} 860 420 0 0 {name=CW_plate value=5f m=1}
-N 860 360 860 390 {lab=plate}
-N 860 450 860 470 {lab=vss}
-C {lab_pin.sym} 860 470 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {5 fF: 50 um,
-C_os to S2, S3} 720 430 0 0 0.25 0.25 {layer=8}
-C {capa.sym} -60 270 0 0 {name=CW_out value=3f m=1}
-N -140 200 -60 200 {lab=out}
-N -60 200 -60 240 {lab=out}
-N -60 300 -60 320 {lab=vss}
-C {lab_pin.sym} -60 320 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {3 fF: 30 um, S1 to S4} -40 310 0 0 0.25 0.25 {layer=8}
