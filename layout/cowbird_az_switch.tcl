@@ -152,14 +152,20 @@ set switches {
     {0.6  s3_b b     b}
 }
 
+# Source and drain contacts sit off the gate, so that no contact metal lies
+# over the poly of a switch next to inn.
+set contact_x 0.47
+set contact_inner [expr {$contact_x - 0.215}]
+set contact_outer [expr {$contact_x + 0.215}]
+
 set bottom_y -24.5
 set index 0
 foreach device $switches {
     lassign $device width gate left right
     set x [expr {$first_x + $pitch_switch * $index}]
     place cowbird_az_switch_nfet_[string map {. p} $width] $x $row_y
-    via1_at [expr {$x - 0.395}] $row_y
-    via1_at [expr {$x + 0.395}] $row_y
+    via1_at [expr {$x - $contact_x}] $row_y
+    via1_at [expr {$x + $contact_x}] $row_y
 
     set gate_y [expr {$row_y - $width / 2.0 - 0.275}]
     rect m1 [expr {$x - 0.15}] $bottom_y [expr {$x + 0.15}] $gate_y
@@ -174,14 +180,14 @@ proc switch_x {index} {
 # source and drain nets on metal2
 set half 0.185
 foreach {net from to} {ng 0 1  out 1 2  inn 2 3  a 4 5  plate 5 6  b 6 7} {
-    set x1 [expr {[switch_x $from] - 0.61}]
-    set x2 [expr {[switch_x $to] + 0.61}]
-    if {$net in {ng a}} { set x2 [expr {[switch_x $to] - 0.18}] }
+    set x1 [expr {[switch_x $from] - $contact_outer}]
+    set x2 [expr {[switch_x $to] + $contact_outer}]
+    if {$net in {ng a}} { set x2 [expr {[switch_x $to] - $contact_inner}] }
     if {$net in {out plate}} {
-        set x1 [expr {[switch_x $from] + 0.18}]
-        set x2 [expr {[switch_x $to] - 0.18}]
+        set x1 [expr {[switch_x $from] + $contact_inner}]
+        set x2 [expr {[switch_x $to] - $contact_inner}]
     }
-    if {$net in {inn b}} { set x1 [expr {[switch_x $from] + 0.18}] }
+    if {$net in {inn b}} { set x1 [expr {[switch_x $from] + $contact_inner}] }
     rect m2 $x1 [expr {$row_y - $half}] $x2 [expr {$row_y + $half}]
 }
 
