@@ -124,11 +124,12 @@ foreach column {1 2} {
 }
 
 # C_os top plates (inn), joined between the rows clear of the plate contacts
+set join_y [expr {1.5 * $pitch_y}]
 foreach column {1 2} {
     set x [expr {$column * $pitch_x}]
-    rect m4 [expr {$x - 1.0}] 42.5 [expr {$x + 1.0}] 47.5
+    rect m4 [expr {$x - 1.0}] [expr {$join_y - 2.5}] [expr {$x + 1.0}] [expr {$join_y + 2.5}]
 }
-rect m4 [expr {$pitch_x - 1.0}] 44.5 [expr {2 * $pitch_x + 1.0}] 45.5
+rect m4 [expr {$pitch_x - 1.0}] [expr {$join_y - 0.5}] [expr {2 * $pitch_x + 1.0}] [expr {$join_y + 0.5}]
 
 # ----------------------------------------------------------------------------
 # Switch row
@@ -142,27 +143,29 @@ set pitch_switch 3.5
 set row_y -20.0
 set first_x [expr {1.5 * $pitch_x - 1.0 - 1.75 - 3 * $pitch_switch}]
 set switches {
-    {0.42 s4_b ng    ng}
-    {0.6  s4   ng    out}
-    {0.6  s1   out   inn}
-    {0.42 s1_b inn   inn}
-    {0.6  s2_b a     a}
-    {1.0  s2   a     plate}
-    {1.0  s3   plate b}
-    {0.6  s3_b b     b}
+    {0.42 s4_b}
+    {0.6  s4}
+    {0.6  s1}
+    {0.42 s1_b}
+    {0.6  s2_b}
+    {1.0  s2}
+    {1.0  s3}
+    {0.6  s3_b}
+}
+
+proc switch_x {index} {
+    return [expr {$::first_x + $::pitch_switch * $index}]
 }
 
 # Source and drain contacts sit off the gate, so that no contact metal lies
 # over the poly of a switch next to inn.
 set contact_x 0.47
-set contact_inner [expr {$contact_x - 0.215}]
-set contact_outer [expr {$contact_x + 0.215}]
 
 set bottom_y -24.5
 set index 0
 foreach device $switches {
-    lassign $device width gate left right
-    set x [expr {$first_x + $pitch_switch * $index}]
+    lassign $device width gate
+    set x [switch_x $index]
     place cowbird_az_switch_nfet_[string map {. p} $width] $x $row_y
     via1_at [expr {$x - $contact_x}] $row_y
     via1_at [expr {$x + $contact_x}] $row_y
@@ -173,22 +176,20 @@ foreach device $switches {
     incr index
 }
 
-proc switch_x {index} {
-    return [expr {$::first_x + $::pitch_switch * $index}]
+# source and drain nets on metal2, from the left contact named to the right
+proc contact {index side} {
+    return [expr {[switch_x $index] + ($side eq "left" ? -1 : 1) * $::contact_x}]
 }
-
-# source and drain nets on metal2
-set half 0.185
-foreach {net from to} {ng 0 1  out 1 2  inn 2 3  a 4 5  plate 5 6  b 6 7} {
-    set x1 [expr {[switch_x $from] - $contact_outer}]
-    set x2 [expr {[switch_x $to] + $contact_outer}]
-    if {$net in {ng a}} { set x2 [expr {[switch_x $to] - $contact_inner}] }
-    if {$net in {out plate}} {
-        set x1 [expr {[switch_x $from] + $contact_inner}]
-        set x2 [expr {[switch_x $to] - $contact_inner}]
-    }
-    if {$net in {inn b}} { set x1 [expr {[switch_x $from] + $contact_inner}] }
-    rect m2 $x1 [expr {$row_y - $half}] $x2 [expr {$row_y + $half}]
+foreach {net from from_side to to_side} {
+    ng    0 left   1 left
+    out   1 right  2 left
+    inn   2 right  3 right
+    a     4 left   5 left
+    plate 5 right  6 left
+    b     6 right  7 right
+} {
+    rect m2 [expr {[contact $from $from_side] - 0.215}] [expr {$row_y - 0.185}] \
+            [expr {[contact $to $to_side] + 0.215}] [expr {$row_y + 0.185}]
 }
 
 # guard rings joined, port drops on metal2 between the rings
@@ -209,17 +210,19 @@ foreach {net index} {ng 0  out 1  a 4  b 6} {
 
 set gap_x [expr {1.5 * $pitch_x}]
 set inn_x [expr {[switch_x 2] + $pitch_switch / 2.0}]
+set inn_turn_y -16.0
 set plate_x [expr {[switch_x 5] + $pitch_switch / 2.0}]
+set plate_turn_y -17.0
 
-rect m4 [expr {$gap_x - 0.4}] -16.4 [expr {$gap_x + 0.4}] 45.5
-rect m4 [expr {$inn_x - 0.25}] -16.4 [expr {$gap_x + 0.4}] -15.6
-via3_at $inn_x -16.0
-rect m3 [expr {$inn_x - 0.25}] $row_y [expr {$inn_x + 0.25}] -16.0
+rect m4 [expr {$gap_x - 0.4}] [expr {$inn_turn_y - 0.4}] [expr {$gap_x + 0.4}] [expr {$join_y + 0.5}]
+rect m4 [expr {$inn_x - 0.25}] [expr {$inn_turn_y - 0.4}] [expr {$gap_x + 0.4}] [expr {$inn_turn_y + 0.4}]
+via3_at $inn_x $inn_turn_y
+rect m3 [expr {$inn_x - 0.25}] $row_y [expr {$inn_x + 0.25}] $inn_turn_y
 via2_at $inn_x $row_y
 
-rect m3 [expr {$gap_x - 0.4}] -17.4 [expr {$gap_x + 0.4}] $pitch_y
-rect m3 [expr {$gap_x - 0.4}] -17.4 [expr {$plate_x + 0.25}] -16.6
-rect m3 [expr {$plate_x - 0.25}] $row_y [expr {$plate_x + 0.25}] -17.0
+rect m3 [expr {$gap_x - 0.4}] [expr {$plate_turn_y - 0.4}] [expr {$gap_x + 0.4}] $pitch_y
+rect m3 [expr {$gap_x - 0.4}] [expr {$plate_turn_y - 0.4}] [expr {$plate_x + 0.25}] [expr {$plate_turn_y + 0.4}]
+rect m3 [expr {$plate_x - 0.25}] $row_y [expr {$plate_x + 0.25}] $plate_turn_y
 via2_at $plate_x $row_y
 
 # ----------------------------------------------------------------------------
@@ -244,7 +247,7 @@ rect m1 [expr {$vss_x - 0.15}] $bottom_y [expr {$vss_x + 0.15}] $row_y
 set label_y1 $bottom_y
 set label_y2 [expr {$bottom_y + 0.3}]
 port_label out  1 m2 [expr {$wall_x(out) - 0.15}] $label_y1 [expr {$wall_x(out) + 0.15}] $label_y2
-port_label inn  2 m4 [expr {$inn_x + 0.5}] -16.4 [expr {$inn_x + 1.3}] -15.6
+port_label inn  2 m4 [expr {$inn_x + 0.5}] [expr {$inn_turn_y - 0.4}] [expr {$inn_x + 1.3}] [expr {$inn_turn_y + 0.4}]
 port_label ng   3 m2 [expr {$wall_x(ng) - 0.15}] $label_y1 [expr {$wall_x(ng) + 0.15}] $label_y2
 port_label a    4 m2 [expr {$wall_x(a) - 0.15}] $label_y1 [expr {$wall_x(a) + 0.15}] $label_y2
 port_label b    5 m2 [expr {$wall_x(b) - 0.15}] $label_y1 [expr {$wall_x(b) + 0.15}] $label_y2
