@@ -3,6 +3,9 @@
 # ============================================================================
 
 drc off
+
+# a cell left by an earlier run would be loaded and drawn over
+file delete -force cowbird_pnp_array.mag
 load cowbird_pnp_array -silent
 
 # ----------------------------------------------------------------------------
