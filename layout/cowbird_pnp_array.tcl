@@ -76,10 +76,13 @@ rect metal2 [expr {$low - $half}] [expr {$low - $half}] [expr {$high + $half}] [
 rect metal2 [expr {$low - $half}] [expr {$high - $half}] [expr {$high + $half}] [expr {$high + $half}]
 rect metal2 [expr {$low - $half}] [expr {$low - $half}] [expr {$low + $half}] [expr {$high + $half}]
 rect metal2 [expr {$high - $half}] [expr {$low - $half}] [expr {$high + $half}] [expr {$high + $half}]
-foreach {column row} {1 1  2 1  3 1  1 2  3 2  1 3  2 3  3 3} {
-    set x [expr {$column * $pitch + $centre}]
-    set y [expr {$row * $pitch + $centre}]
-    rect via1 [expr {$x - 0.50}] [expr {$y - 0.35}] [expr {$x + 0.50}] [expr {$y + 0.35}]
+for {set row 0} {$row < $columns} {incr row} {
+    for {set column 0} {$column < $columns} {incr column} {
+        if {[lindex $roles $row $column] ne "8"} continue
+        set x [expr {$column * $pitch + $centre}]
+        set y [expr {$row * $pitch + $centre}]
+        rect via1 [expr {$x - 0.50}] [expr {$y - 0.35}] [expr {$x + 0.50}] [expr {$y + 0.35}]
+    }
 }
 
 # e1 rises to metal3 in the centre
