@@ -80,7 +80,7 @@ proc track {side index} {
 # metal1 from a head at x to track index on side, via at the track
 proc stub {x side index} {
     lassign [track $side $index] low high
-    set head [expr {$side * 26.50}]
+    set head [expr {$side * ([head_far 50] - 0.55)}]
     if {$side > 0} {
         rect metal1 [expr {$x - 0.25}] $head [expr {$x + 0.25}] $high
     } else {
@@ -106,7 +106,7 @@ proc fine_track {index} {
 
 proc drop {x index} {
     lassign [fine_track $index] low high
-    rect metal1 [expr {$x - 0.25}] $low [expr {$x + 0.25}] -26.50
+    rect metal1 [expr {$x - 0.25}] $low [expr {$x + 0.25}] [expr {0.55 - [head_far 50]}]
     rect via1 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $high
 }
 
