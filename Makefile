@@ -7,8 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 BUILD    := build
 
-CELL_SCRIPTS := $(wildcard xschem/gen/[a-z]*.py)
-CELLS        := $(filter-out schgen,$(basename $(notdir $(CELL_SCRIPTS))))
+CELLS        := $(basename $(notdir $(wildcard xschem/cowbird_*.sch)))
 SCHEMATICS   := $(CELLS:%=xschem/%.sch)
 NETLISTS     := $(CELLS:%=$(BUILD)/xschem/%.spice)
 

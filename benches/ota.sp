@@ -1,127 +1,126 @@
 * ============================================================================
-* ota.sp    error amplifier gain, gm and zeroing-phase stability
+* ota.sp    error amplifier gain, gm, sink margin and folded-branch current
 * ============================================================================
-* DC gain is taken open loop at 1 Hz. A servo (an ideal follower of out, a DC
-* shift and 1 MH) sets each copy's inn at DC, while 1 F ties inn to the AC drive.
+* The error amplifier sits in the bandgap core held in one phase
+* (benches/lib/ota_phase.spice): its nbias comes from the core mirror, its
+* input from A and from B through C_os, and it drives the switches, C_os and
+* C_hold as in the macro. Each copy's loop is closed, and a source in series
+* with inp drives it at AC; the gain is the output over the differential
+* input at 1 mHz, where every capacitor of the output node is open:
+*   gain = v(out) / (v(inp) - v(inn))
+* amplify phase: S3 and S4 closed, out on ng (C_hold and the native sink);
+* zeroing phase: S1 and S2 closed, out on inn, ng held at the amplify level.
+* gain_db is the lower of the two. gm is taken on a third amplify copy whose
+* ng is shorted to ground at AC through 1 F and a 0 V sense source.
+*
+* The gain is the amplifier's at a fixed bias. In the amplify phase ng moves
+* the core mirror and so the amplifier's own nbias; with mismatch that second
+* path moves the output as much as the input does (the ratio swung from 57
+* to 98 dB over 16 samples at 125 C), although in the macro ng, and so
+* nbias, is the same in both phases of a period. So the amplify copy takes
+* its nbias from a copy that no source drives at AC (xquiet), which also
+* holds ng of the zeroing copy. Every copy has the same operating point.
+*
+* The bench stores no offset on C_os (inn sits on B through 10 MOhm), so
+* A - B of the amplify copies carries the amplifier's own offset, up to
+* 6 mV in 16 samples at 125 C. The operating-point check allows 10 mV, which
+* still catches an open or railed loop, and asks for both outputs within
+* 0.3 to 1.5 V.
+.include $ROOT/benches/lib/ota_phase.spice
+
 .param vdd=3.3 vddl=1.8
-.param swing=0.15
 
-vdda vdda 0 {vdd}
-vac  drive 0 dc 0 ac 1
+vdda  vdda 0 {vdd}
+von   on   0 {vdd}
 
-* ----------------------------------------------------------------------------
-* Input node and bias, one set per copy
-* ----------------------------------------------------------------------------
-.subckt core_leg a nbias vdda
-ileg   vdda a     2.2u
-xq     0 0 a      sky130_fd_pr__pnp_05v5_W3p40L3p40
-rleg   a 0        570k
-ibias  vdda nbias 0.5u
-xdiode nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-+ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
-.ends core_leg
+* quiet copy in the amplify phase: nbias and ng for the others, no AC drive
+xquiet vdda vdda 0 0 on 0 on on 0 on 0 vbg_q nbias_q nbias_q ng_q ng_q core_ota inject=0
 
-* ----------------------------------------------------------------------------
-* Open-loop gain at the zeroing level and at both amplify levels
-* ----------------------------------------------------------------------------
-xlz  az nbz vdda core_leg
-vcur vdda vddz 0
-xz   vddz 0 az innz outz nbz cowbird_ota
-ez   fbz 0 outz 0 1
-lz   fbz innz 1e6
-cz   innz drive 1
+* amplify phase, its OTA supplied through vcur and biased from xquiet
+vcur  vdda vota 0
+xamp  vdda vota 0 0 on 0 on on 0 on 0 vbg nbias nbias_q ng ng core_ota inject=1
 
-xlh  ah nbh vdda core_leg
-xh   vdda 0 ah innh outh nbh cowbird_ota
-eh   fbh 0 outh 0 1
-vsh  fbh fbsh dc {swing}
-lh   fbsh innh 1e6
-ch   innh drive 1
+* zeroing phase, ng held at the amplify level of xquiet, no DC path on inn
+xzero vdda vdda 0 on 0 on 0 0 on 0 on vbg_z nbias_z nbias_z ng_z ng_q core_ota inject=1 rinn=1e15
 
-xll  al nbl vdda core_leg
-xl   vdda 0 al innl outl nbl cowbird_ota
-el   fbl 0 outl 0 1
-vsl  fbsl fbl dc {swing}
-ll   fbsl innl 1e6
-cl   innl drive 1
-
-* ----------------------------------------------------------------------------
-* Transconductance, output shorted at AC
-* ----------------------------------------------------------------------------
-xlg  ag nbg vdda core_leg
-xg   vdda 0 ag inng outg nbg cowbird_ota
-eg   fbg 0 outg 0 1
-lg   fbg inng 1e6
-cg   inng drive 1
-cog  outg sense 1
+* transconductance, amplify phase with ng shorted at AC
+xgm   vdda vdda 0 0 on 0 on on 0 on 0 vbg_g nbias_g nbias_g ng_g ng_g core_ota inject=1
+cgm   ng_g sense 1
 vsense sense 0 0
 
-* ----------------------------------------------------------------------------
-* Zeroing connection, loop broken at both input gates
-* ----------------------------------------------------------------------------
-* S1 and S2 closed. S4 is open with ng on A, and B is tied to A. C_os also
-* feeds the output back into inp through A, so both inputs are broken and the
-* return ratio is taken on their difference.
-xls  as nbs vdda core_leg
-xs   vdda 0 inpb innb outs nbs cowbird_ota
-xsw  outs inns as as as vdda 0 vdda 0 0 vdda 0 vdda 0 cowbird_az_switch
-* The break elements are 1 kH and 1 uF, a resonance at 5 Hz. With 1 MH and
-* 1 F the admittances span 23 decades at 100 MHz and the solution turns to
-* noise above 30 kHz.
-lbrkn inns innb 1e3
-cbrkn innb drive 1u
-lbrkp as inpb 1e3
-cbrkp inpb 0 1u
+* operating point near the one that the whole-macro transient settles to
+.option gmin=1e-15
+.nodeset v(ng)=0.65 v(xamp.pg)=1.6 v(xamp.a)=0.68 v(xamp.b)=0.68 v(xamp.inn)=0.68 v(xamp.out)=0.65 v(vbg)=1.05
+.nodeset v(ng_q)=0.65 v(xquiet.pg)=1.6 v(xquiet.a)=0.68 v(xquiet.b)=0.68 v(xquiet.inn)=0.68 v(xquiet.out)=0.65 v(vbg_q)=1.05
+.nodeset v(xzero.pg)=1.6 v(xzero.a)=0.68 v(xzero.b)=0.68 v(xzero.inn)=0.68 v(xzero.out)=0.68 v(vbg_z)=1.05
+.nodeset v(ng_g)=0.65 v(xgm.pg)=1.6 v(xgm.a)=0.68 v(xgm.b)=0.68 v(xgm.inn)=0.68 v(xgm.out)=0.65 v(vbg_g)=1.05
 
 .control
 set num_threads=1
-save v(az) v(innz) v(outz) v(ah) v(innh) v(outh) v(al) v(innl) v(outl) v(ag) v(inng) v(outg)
-save v(as) v(inpb) v(inns) v(innb) v(outs) i(vcur) i(vsense)
+* folded-branch sinks (MNSL, MNSR) and cascodes (MNCL, MNCR) of both phases
+save v(xamp.a) v(xamp.b) v(xamp.inp) v(xamp.inn) v(xamp.out) v(xzero.a) v(xzero.inp) v(xzero.inn) v(xzero.out)
+save v(xgm.a) v(xgm.b) v(xgm.inp) v(xgm.inn) v(xgm.out) i(vcur) i(vsense)
+save @m.xamp.xota.xmnsl.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xamp.xota.xmnsl.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+save @m.xamp.xota.xmnsr.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xamp.xota.xmnsr.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+save @m.xzero.xota.xmnsl.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xzero.xota.xmnsl.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+save @m.xzero.xota.xmnsr.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xzero.xota.xmnsr.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+save @m.xamp.xota.xmnsl.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xamp.xota.xmnsr.msky130_fd_pr__nfet_g5v0d10v5[id]
+save @m.xamp.xota.xmncl.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xamp.xota.xmncr.msky130_fd_pr__nfet_g5v0d10v5[id]
+save @m.xzero.xota.xmncl.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xzero.xota.xmncr.msky130_fd_pr__nfet_g5v0d10v5[id]
 op
 
-* operating point
-let op_out   = v(outs)
-let op_inp   = v(inpb)
-let op_inn   = v(innb)
-let op_out_z = v(outz)
-let op_out_h = v(outh)
-let op_out_l = v(outl)
-print op_out op_inp op_inn op_out_z op_out_h op_out_l
-let iota_ua = i(vcur) * 1e6
+* operating point of each phase
+let amp_offset_mv = (v(xamp.a) - v(xamp.b)) * 1e3
+let amp_out_v     = v(xamp.out)
+let zero_out_v    = v(xzero.out)
+let gm_offset_mv  = (v(xgm.a) - v(xgm.b)) * 1e3
+let iota_ua       = i(vcur) * 1e6
 
-let bad = (abs(v(inpb) - v(innb)) ge 1m) + (abs(v(az) - v(innz)) ge 1m) + (abs(v(ag) - v(inng)) ge 1m)
-let bad = bad + (v(outs) lt 0.3) + (v(outs) gt 1.5) + (v(outz) lt 0.3) + (v(outz) gt 1.5)
-let bad = bad + (v(outh) lt 0.3) + (v(outh) gt 1.5) + (v(outl) lt 0.3) + (v(outl) gt 1.5)
+* sink margin, vds - vdsat of each folded-branch sink in both phases, worst
+let m1 = @m.xamp.xota.xmnsl.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xamp.xota.xmnsl.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let m2 = @m.xamp.xota.xmnsr.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xamp.xota.xmnsr.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let m3 = @m.xzero.xota.xmnsl.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xzero.xota.xmnsl.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let m4 = @m.xzero.xota.xmnsr.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xzero.xota.xmnsr.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let ma = (m1 + m2 - abs(m1 - m2)) / 2
+let mz = (m3 + m4 - abs(m3 - m4)) / 2
+let sink_margin_mv = (ma + mz - abs(ma - mz)) / 2 * 1e3
 
-ac dec 20 1 100meg
+* folded-branch current (the cascode's), lowest, and its share of the sink
+let f1 = @m.xamp.xota.xmncl.msky130_fd_pr__nfet_g5v0d10v5[id]
+let f2 = @m.xamp.xota.xmncr.msky130_fd_pr__nfet_g5v0d10v5[id]
+let f3 = @m.xzero.xota.xmncl.msky130_fd_pr__nfet_g5v0d10v5[id]
+let f4 = @m.xzero.xota.xmncr.msky130_fd_pr__nfet_g5v0d10v5[id]
+let fa = (f1 + f2 - abs(f1 - f2)) / 2
+let fz = (f3 + f4 - abs(f3 - f4)) / 2
+let ifold = (fa + fz - abs(fa - fz)) / 2
+let i_fold_ua = ifold * 1e6
+let isink = @m.xamp.xota.xmnsl.msky130_fd_pr__nfet_g5v0d10v5[id]
+let fold_share_pct = 100 * f1 / isink
+print amp_offset_mv gm_offset_mv amp_out_v zero_out_v iota_ua sink_margin_mv i_fold_ua fold_share_pct
 
-* gain and gm at 1 Hz
-let gz = db(v(outz)[0] / v(innz)[0])
-let gh = db(v(outh)[0] / v(innh)[0])
-let gl = db(v(outl)[0] / v(innl)[0])
-let gm = abs(i(vsense)[0] / v(inng)[0])
-let gain_zero_db = gz
-let gain_amp_db = (gh + gl - abs(gh - gl)) / 2
-let gain_db = (gz + gain_amp_db - abs(gz - gain_amp_db)) / 2
-let gm_us = gm * 1e6
+let bad = (abs(amp_offset_mv) ge 10) + (abs(gm_offset_mv) ge 10)
+let bad = bad + (amp_out_v lt 0.3) + (amp_out_v gt 1.5) + (zero_out_v lt 0.3) + (zero_out_v gt 1.5)
 
-* zeroing loop
-let tloop = (v(as) - v(inns)) / (v(innb) - v(inpb))
-let tmag = db(tloop)
-let tph = 180 / pi * ph(tloop)
-meas ac zero_ugf_hz when tmag=0 fall=1
-meas ac zero_ph find tph when tmag=0 fall=1
-let zero_pm_deg = 180 + zero_ph
-if zero_pm_deg gt 180
-  let zero_pm_deg = zero_pm_deg - 360
-end
-let zero_ugf_khz = zero_ugf_hz / 1000
+ac dec 5 1m 10
 
-let iota_ua = op1.iota_ua
+* gain and gm at 1 mHz
+let gain_amp_db  = db(v(xamp.out)[0] / (v(xamp.inp)[0] - v(xamp.inn)[0]))
+let gain_zero_db = db(v(xzero.out)[0] / (v(xzero.inp)[0] - v(xzero.inn)[0]))
+let gain_db = (gain_amp_db + gain_zero_db - abs(gain_amp_db - gain_zero_db)) / 2
+let gm_us = abs(i(vsense)[0] / (v(xgm.inp)[0] - v(xgm.inn)[0])) * 1e6
+
+let iota_ua        = op1.iota_ua
+let sink_margin_mv = op1.sink_margin_mv
+let i_fold_ua      = op1.i_fold_ua
+let fold_share_pct = op1.fold_share_pct
+let amp_out_v      = op1.amp_out_v
+let zero_out_v     = op1.zero_out_v
+* an operating point out of range fails the row with -999; the gains of the
+* two phases are still printed as measured
 if op1.bad > 0
-  echo operating point out of range
+  echo "operating point out of range: |V(A) - V(B)| is 10 mV or more, or an output is outside 0.3 to 1.5 V"
   let gain_db = -999
-  let zero_pm_deg = -999
 end
-print gain_db gain_zero_db gain_amp_db gm_us iota_ua zero_pm_deg zero_ugf_khz
+print gain_db gain_amp_db gain_zero_db gm_us iota_ua sink_margin_mv i_fold_ua fold_share_pct amp_out_v zero_out_v
 .endc
+.end
