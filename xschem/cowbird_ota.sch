@@ -21,18 +21,20 @@ L 4 960 40 960 520 {dash=5}
 L 4 600 520 960 520 {dash=5}
 L 4 600 40 600 520 {dash=5}
 T {cowbird_ota    error amplifier: PMOS-input folded cascode, regulated NMOS cascodes,
-wide-swing PMOS mirror, 5 V devices. Currents at the nominal 0.5 uA nbias unit (0.57 uA at tt).} 40 -700 0 0 0.4 0.4 {}
+wide-swing PMOS mirror, 5 V devices. Currents at the nominal 0.5 uA nbias unit (0.57 uA at tt).} 40 -690 0 0 0.4 0.4 {}
 T {Bias, from the core's nbias} 50 -570 0 0 0.45 0.45 {layer=4}
 T {MPB1 2/4: pb diode,
 the tail's unit} 130 -310 0 0 0.22 0.22 {layer=8}
 T {MPB4 2/4: one
 pb unit to nb2} 310 -310 0 0 0.22 0.22 {layer=8}
 T {MPB2A, B 1/16:
-in series, triode,
-mirror drop 0.3
-to 0.55 V
+in series,
+triode, mirror
+drop 0.3 to
+0.55 V
 MPB3 1/6:
-cascode replica} 490 -100 0 0 0.22 0.22 {layer=8}
+cascode
+replica} 490 -100 0 0 0.22 0.22 {layer=8}
 T {MNB1 1/4: one unit
 of the core's nbias
 diode (1/4)} 130 370 0 0 0.22 0.22 {layer=8}
@@ -79,7 +81,8 @@ T {3.75 uA} 1140 380 0 0 0.25 0.25 {layer=7}
 T {3.75 uA} 1470 380 0 0 0.25 0.25 {layer=7}
 T {0.25 uA} 1050 30 0 0 0.25 0.25 {layer=7}
 T {0.25 uA} 1560 30 0 0 0.25 0.25 {layer=7}
-T {out: 30 fF or less} 1520 -240 0 0 0.25 0.25 {layer=7}
+T {out: 23 fF extracted
+(budget 30 fF)} 1520 -240 0 0 0.25 0.25 {layer=7}
 T {Layout dummies} 610 50 0 0 0.45 0.45 {layer=4}
 T {input pair row ends} 640 185 0 0 0.22 0.22 {layer=8}
 T {mirror row ends} 640 325 0 0 0.22 0.22 {layer=8}
