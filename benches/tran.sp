@@ -14,6 +14,7 @@ vpd   pd_in  0 pwl(0 0 10n {vddl} 2u {vddl} 2.005u 0)
 
 .control
 save v(vref) i(vdda) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.s4) v(pd) v(xdut.xcore.out) v(xdut.xcore.ng) v(xdut.vbg) v(xdut.xcore.top)
++ v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.alive) v(ready)
 tran 10n 110u 0 20n
 let vref   = v(vref)
 let idd    = i(vdda)
@@ -23,8 +24,14 @@ let pd     = v(pd)
 let outng  = v(xdut.xcore.out) - v(xdut.xcore.ng)
 let vbg    = v(xdut.vbg)
 let top    = v(xdut.xcore.top)
+let s1     = v(xdut.s1)
+let s2     = v(xdut.s2)
+let s3     = v(xdut.s3)
+let alive  = v(xdut.alive)
+let ready  = v(ready)
+let ng     = v(xdut.xcore.ng)
 set wr_singlescale
 set wr_vecnames
-wrdata tran.txt vref idd offset s4 pd outng vbg top
+wrdata tran.txt vref idd offset s4 pd outng vbg top s1 s2 s3 alive ready ng
 .endc
 .end

@@ -9,6 +9,8 @@ module sequencer (
     input  logic pd,
     input  logic alive,
     output logic pd_core,
+    output logic wake,
+    output logic settle,
     output logic s1,
     output logic s2,
     output logic s3,
@@ -21,10 +23,9 @@ module sequencer (
     // ------------------------------------------------------------------------
 
     localparam int AMPLIFY_CYCLES = 27;
-    localparam int SETTLE_CYCLES  = 8;
     localparam int ZERO_CYCLES    = 3;
-    localparam int ALIVE_CYCLES   = 2;
-    localparam int READY_CYCLES   = 20;
+    localparam int ALIVE_CYCLES   = 4;
+    localparam int READY_CYCLES   = 4;
 
     typedef enum logic [2:0] {
         WAKE_ZERO,
@@ -74,16 +75,15 @@ module sequencer (
 
     state_t     state, state_next;
     logic [4:0] count, count_next;
-    logic [4:0] wake_count;
-    logic       started, started_next;
-    logic       settling, settling_next;
-    logic       s1_next, s2_next, s3_next, s4_next;
+    logic       ready_next;
 
     always_comb begin
         state_next = state;
         count_next = count + 5'd1;
 
         case (state)
+            // The wake zero runs with the start-up's settling loop on ng and
+            // ends ALIVE_CYCLES after alive, once the core is near its current.
             WAKE_ZERO: begin
                 count_next = alive_sync ? count + 5'd1 : 5'd0;
                 if (alive_sync && count == ALIVE_CYCLES - 1)
@@ -94,13 +94,10 @@ module sequencer (
                     state_next = AMPLIFY;
                 else
                     state_next = WAKE_ZERO;
-            // The first amplify after a wake zero is cut short and followed
-            // by a zero taken with the loop settled, because the wake zero
-            // stores A where start-up left it and is off by a few mV.
             AMPLIFY:
                 if (!alive_sync)
                     state_next = RESTART_GAP;
-                else if (count == (settling ? SETTLE_CYCLES : AMPLIFY_CYCLES) - 1)
+                else if (count == AMPLIFY_CYCLES - 1)
                     state_next = AMPLIFY_GAP;
             AMPLIFY_GAP:
                 if (alive_sync)
@@ -126,13 +123,20 @@ module sequencer (
         if (state_next != state)
             count_next = 5'd0;
 
-        started_next  = alive_sync && (started || state_next == AMPLIFY);
-        settling_next = state_next == AMPLIFY && (state == WAKE_GAP || settling);
+        // READY follows the first amplify phase after a wake by READY_CYCLES,
+        // when the loop has taken VREF into its band, and drops with alive.
+        ready_next = alive_sync && (ready || (state == AMPLIFY && count == READY_CYCLES - 1));
     end
 
-    // Outputs are registered from the next state. s2 opening and s3 closing
-    // share one edge, as do s3 opening and s1, s2 closing, so those handovers
-    // rely on the level shifters turning on more slowly than they turn off.
+    // ------------------------------------------------------------------------
+    // Switch phases
+    // ------------------------------------------------------------------------
+    // A switch that opens and one that closes can share a clock edge. The
+    // make delay of the control block closes each switch a few nanoseconds
+    // after the edge, so every handover still breaks before it makes.
+
+    logic s1_next, s2_next, s3_next, s4_next;
+
     always_comb begin
         s1_next = 1'b0;
         s2_next = 1'b0;
@@ -153,33 +157,25 @@ module sequencer (
 
     always_ff @(posedge clk or posedge pd_core) begin
         if (pd_core) begin
-            state      <= WAKE_ZERO;
-            count      <= 5'd0;
-            wake_count <= 5'd0;
-            started    <= 1'b0;
-            settling   <= 1'b0;
-            s1         <= 1'b0;
-            s2         <= 1'b0;
-            s3         <= 1'b0;
-            s4         <= 1'b0;
-            ready      <= 1'b0;
+            state  <= WAKE_ZERO;
+            count  <= 5'd0;
+            wake   <= 1'b0;
+            settle <= 1'b0;
+            s1     <= 1'b0;
+            s2     <= 1'b0;
+            s3     <= 1'b0;
+            s4     <= 1'b0;
+            ready  <= 1'b0;
         end else begin
-            state    <= state_next;
-            count    <= count_next;
-            started  <= started_next;
-            settling <= settling_next;
-            s1       <= s1_next;
-            s2       <= s2_next;
-            s3       <= s3_next;
-            s4       <= s4_next;
-
-            // The wake count restarts with the wake sequence when alive falls.
-            if (!alive_sync && state != WAKE_ZERO)
-                wake_count <= 5'd0;
-            else if (wake_count != READY_CYCLES - 1)
-                wake_count <= wake_count + 5'd1;
-
-            ready <= started_next && wake_count == READY_CYCLES - 1;
+            state  <= state_next;
+            count  <= count_next;
+            wake   <= state_next == WAKE_ZERO;
+            settle <= state_next == WAKE_ZERO || state_next == WAKE_GAP;
+            s1     <= s1_next;
+            s2     <= s2_next;
+            s3     <= s3_next;
+            s4     <= s4_next;
+            ready  <= ready_next;
         end
     end
 

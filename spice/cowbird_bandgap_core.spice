@@ -2,7 +2,7 @@
 * cowbird_bandgap_core.spice    auto-zeroed bandgap core
 * ============================================================================
 
-.subckt cowbird_bandgap_core vdda vss pd pd_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vbg alive nbias
+.subckt cowbird_bandgap_core vdda vss pd pd_b wake settle_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vbg alive nbias
 
 * mirror and diode branches
 xmirror vdda vss pg a b top nbias pd pd_b cowbird_core_mirror
@@ -17,6 +17,6 @@ xota    vdda vss a inn out nbias cowbird_ota
 xaz     out inn ng a b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vss cowbird_az_switch
 
 * start-up
-xstart  vdda vss vbg a pg ng pd alive cowbird_startup
+xstart  vdda vss vbg a b pg ng pd wake settle_b alive cowbird_startup
 
 .ends cowbird_bandgap_core

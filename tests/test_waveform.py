@@ -17,6 +17,7 @@ import tran
 from waveform import MeasureError, average, crossings, gated_mean, peak_to_peak, period, read_wrdata, settling
 
 TIME = np.linspace(0, 10e-6, 10001)
+RIPPLE_MEAN = 0.5e-3 * (27 - 5) / 32
 
 
 # ----------------------------------------------------------------------------
@@ -124,6 +125,61 @@ def test_tran_figures_of_synthetic_case(tmp_path):
     assert found["period_us"] == pytest.approx(32.0, abs=0.01)
 
 
+# A gate edge of EDGE crosses GATE_LEVEL at level/VDDA of the way up and
+# (1 - level/VDDA) of the way down, so each gap reads this much short.
+GAP_SHORTFALL = make_tran_case.EDGE * (1 - 2 * tran.GATE_LEVEL / make_tran_case.VDDA)
+
+
+@pytest.mark.parametrize("gaps_23, gaps_32", [((4e-9, 3e-9, 5e-9), (5e-9, 6e-9, 7e-9)),
+                                              ((5e-9, 4e-9, 3e-9), (7e-9, 6e-9, 5e-9))])
+def test_handover_gaps_take_smallest_either_order(tmp_path, gaps_23, gaps_32):
+    path = tmp_path / "tran.txt"
+    make_tran_case.write(path, gaps_23=gaps_23, gaps_32=gaps_32)
+    found = tran.figures(path, 3, 3.3, 1.8)
+    assert found["gap_s2_s3_ns"] == pytest.approx(1e9 * (3e-9 - GAP_SHORTFALL), abs=0.01)
+    assert found["gap_s3_s2_ns"] == pytest.approx(1e9 * (5e-9 - GAP_SHORTFALL), abs=0.01)
+
+
+def test_handover_overlap_reads_negative(tmp_path):
+    path = tmp_path / "tran.txt"
+    make_tran_case.write(path, gaps_23=(4e-9, -2e-9, 5e-9))
+    found = tran.figures(path, 3, 3.3, 1.8)
+    assert found["gap_s2_s3_ns"] == pytest.approx(1e9 * (-2e-9 - GAP_SHORTFALL), abs=0.01)
+
+
+def test_handover_missing_fails():
+    time = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(MeasureError):
+        tran.handover_gap(time, np.zeros_like(time), np.where(time > 5e-6, 3.3, 0.0), 1.0, 0.0)
+
+
+def test_ready_lead_either_side(tmp_path):
+    # VREF settles to the period's mean, which the ripple lifts by RIPPLE_MEAN
+    band = 0.005 * (1.05 + RIPPLE_MEAN) - RIPPLE_MEAN
+    settled = make_tran_case.RELEASE + math.log(1.05 / band) * make_tran_case.TAU
+    for ready_at in (5e-6, 9e-6):
+        path = tmp_path / f"ready_{ready_at:g}.txt"
+        make_tran_case.write(path, ready_at=ready_at)
+        found = tran.figures(path, 3, 3.3, 1.8)
+        assert found["ready_lead_us"] == pytest.approx(1e6 * (settled - ready_at), abs=0.01)
+
+
+def test_ready_never_rising_fails(tmp_path):
+    path = tmp_path / "tran.txt"
+    make_tran_case.write(path, ready_at=1.0)
+    with pytest.raises(MeasureError):
+        tran.figures(path, 3, 3.3, 1.8)
+
+
+def test_vref_peak_after_release_only(tmp_path):
+    path = tmp_path / "plain.txt"
+    make_tran_case.write(path)
+    assert tran.figures(path, 3, 3.3, 1.8)["vref_peak_v"] == pytest.approx(1.0505, abs=1e-4)
+    path = tmp_path / "bump.txt"
+    make_tran_case.write(path, bump=0.3)
+    assert tran.figures(path, 3, 3.3, 1.8)["vref_peak_v"] == pytest.approx(1.35, abs=2e-3)
+
+
 def test_tran_main_fails_on_missing_file(tmp_path, capsys):
     assert tran.main([str(tmp_path / "absent.txt"), "--vdda", "3.3", "--vddl", "1.8"]) == 1
     assert "error:" in capsys.readouterr().out
@@ -132,9 +188,6 @@ def test_tran_main_fails_on_missing_file(tmp_path, capsys):
 # ----------------------------------------------------------------------------
 # Line and temperature coefficient
 # ----------------------------------------------------------------------------
-
-RIPPLE_MEAN = 0.5e-3 * (27 - 5) / 32
-
 
 def test_line_either_direction(tmp_path, capsys):
     import line

@@ -15,7 +15,7 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # tools of the machine that no registry serves
-for tool in ngspice xschem iverilog signoff; do
+for tool in ngspice xschem iverilog magic signoff; do
   command -v "$tool" >/dev/null || { echo "error: $tool is not installed on this machine" >&2; exit 1; }
 done
 

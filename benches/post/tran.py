@@ -12,7 +12,17 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waveform import MeasureError, average, crossings, gated_mean, peak_to_peak, period, read_wrdata, settling
 
-VECTORS = ["vref", "idd", "offset", "s4", "pd", "outng", "vbg", "top"]
+VECTORS = ["vref", "idd", "offset", "s4", "pd", "outng", "vbg", "top", "s2", "s3", "ready"]
+
+# An S2 or S3 switch conducts once its gate is a threshold above its channel,
+# which sits at VBE (0.5 V or more), so a gate below 1.0 V is off at every
+# corner. The handover gap is taken between crossings of this level: the
+# switch that opens falls through it before the one that closes rises
+# through it. Taking a level lower than the true turn-on shortens the gap.
+GATE_LEVEL = 1.0
+# A handover is a fall and a rise within this time of each other; phases
+# that a gap state parts lie a whole clock period apart.
+HANDOVER_SPAN = 200e-9
 
 
 def vref_average(path, period_number, vdda):
@@ -22,6 +32,23 @@ def vref_average(path, period_number, vdda):
     return average(wave["time"], wave["vref"], start, end)
 
 
+def handover_gap(time, opening, closing, level, start):
+    """Smallest time from a fall of opening to the nearest rise of closing,
+    both through level, over the handovers after start; negative where the
+    two switches overlap."""
+    falls = crossings(time, opening, level, rising=False)
+    gaps = []
+    for rise in crossings(time, closing, level, rising=True):
+        if rise <= start:
+            continue
+        near = falls[np.abs(falls - rise) < HANDOVER_SPAN]
+        if len(near):
+            gaps.append(rise - near[np.argmin(np.abs(near - rise))])
+    if not gaps:
+        raise MeasureError("no handover between the two switches after PD release")
+    return min(gaps)
+
+
 def figures(path, period_number, vdda, vddl):
     wave = read_wrdata(path, VECTORS)
     time = wave["time"]
@@ -29,12 +56,26 @@ def figures(path, period_number, vdda, vddl):
     released = crossings(time, wave["pd"], vddl / 2, rising=False)
     if len(released) != 1:
         raise MeasureError(f"PD falls {len(released)} times, once is expected")
+    release = released[0]
     vref = average(time, wave["vref"], start, end)
+    wake = settling(time, wave["vref"], vref, 0.005, release)
+    ready_rises = crossings(time, wave["ready"], vddl / 2, rising=True)
+    ready_rises = ready_rises[ready_rises > release]
+    if len(ready_rises) == 0:
+        raise MeasureError("READY never rises after PD release")
     before_s4 = start - 20e-9
     return {
         "vref_v": vref,
         "ripple_mv": 1e3 * peak_to_peak(time, wave["vref"], start, end),
-        "wake_us": 1e6 * settling(time, wave["vref"], vref, 0.005, released[0]),
+        "wake_us": 1e6 * wake,
+        # the highest VREF from PD release on; before release the supplies
+        # are still settling from the operating point
+        "vref_peak_v": float(wave["vref"][time >= release].max()),
+        # how long READY rises before VREF settles into its band; negative
+        # where READY follows
+        "ready_lead_us": 1e6 * (release + wake - ready_rises[0]),
+        "gap_s2_s3_ns": 1e9 * handover_gap(time, wave["s2"], wave["s3"], GATE_LEVEL, release),
+        "gap_s3_s2_ns": 1e9 * handover_gap(time, wave["s3"], wave["s2"], GATE_LEVEL, release),
         "idd_ua": -1e6 * average(time, wave["idd"], start, end),
         "az_offset_mv": 1e3 * abs(gated_mean(time, wave["offset"], wave["s4"], vdda / 2, start, end)),
         "out_minus_ng_mv": 1e3 * float(np.interp(before_s4, time, wave["outng"])),

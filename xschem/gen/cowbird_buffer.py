@@ -44,11 +44,11 @@ cell.add("pfet_g5v0d10v5", "MP2", ["first", "inp", "tail", "tail"], W=60, L=8, n
 # L=20.
 cell.add("nfet_g5v0d10v5", "MN3A", ["mirror", "mirror", "mirror_low", "vss"], W=4, L=20,
          note="upper half of a 4/40 load")                   # gm/gm(pair) 0.26
-cell.add("nfet_g5v0d10v5", "MN3B", ["mirror_low", "mirror", "vss", "vss"], W=4, L=20,
+cell.add("nfet_g5v0d10v5", "MN3B", ["mirror_low", "mirror", "mirror_sw", "vss"], W=4, L=20,
          note="lower half of a 4/40 load")                   # gm/gm(pair) 0.26
 cell.add("nfet_g5v0d10v5", "MN4A", ["first", "mirror", "first_low", "vss"], W=4, L=20,
          note="upper half of a 4/40 load")                   # matches MN3A
-cell.add("nfet_g5v0d10v5", "MN4B", ["first_low", "mirror", "vss", "vss"], W=4, L=20,
+cell.add("nfet_g5v0d10v5", "MN4B", ["first_low", "mirror", "first_sw", "vss"], W=4, L=20,
          note="lower half of a 4/40 load")                   # matches MN3B
 
 # ----------------------------------------------------------------------------
@@ -81,7 +81,19 @@ cell.add("pfet_g5v0d10v5", "MPD", ["pbias", "pd_b", "vdda", "vdda"], W=1, L=0.5,
          note="PMOS gates to VDDA, minimum size")            # drives gates only
 cell.add("nfet_g5v0d10v5", "MND1", ["out", "pd", "vss", "vss"], W=2, L=0.5,
          note="VREF to VSS, 2 pF in under 100 ns")           # small, for low leakage when on
-cell.add("nfet_g5v0d10v5", "MND2", ["first", "pd", "vss", "vss"], W=1, L=0.5,
-         note="second-stage gate to VSS, minimum size")      # drives gates only
+# The second-stage gate is held at VDDA in power-down, so MN6 holds VREF at
+# VSS with MND1 and, on release, the first stage pulls it down from above:
+# VREF then rises only as fast as the first stage lets go, with no slew
+# overshoot (a gate held at VSS left the output stage off until the first
+# stage had slewed, and VREF overshot by 0.25 V).
+cell.add("pfet_g5v0d10v5", "MPU", ["first", "pd_b", "vdda", "vdda"], W=1, L=0.5,
+         note="second-stage gate to VDDA, minimum size")     # drives gates only
+# With 'first' at VDDA, MP2 conducts backwards into the tail and MP1 on into
+# the load; these switches open that path in power-down. Both sides carry
+# one, so the load stays matched; about 1 mV of Vds at 1 uA.
+cell.add("nfet_g5v0d10v5", "MNS3", ["mirror_sw", "pd_b", "vss", "vss"], W=4, L=0.5,
+         note="load switch, mirror side")                    # Ron under 1 kOhm at 3 V of gate
+cell.add("nfet_g5v0d10v5", "MNS4", ["first_sw", "pd_b", "vss", "vss"], W=4, L=0.5,
+         note="load switch, output side, matches MNS3")      # matches MNS3
 
 cell.write(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))

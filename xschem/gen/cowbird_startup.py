@@ -8,8 +8,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from schgen import Schematic
 
 cell = Schematic("cowbird_startup",
-                 [("vdda", "inout"), ("vss", "inout"), ("vbg", "in"), ("a", "in"), ("pg", "in"),
-                  ("ng", "inout"), ("pd", "in"), ("alive", "out")],
+                 [("vdda", "inout"), ("vss", "inout"), ("vbg", "in"), ("a", "in"), ("b", "in"), ("pg", "in"),
+                  ("ng", "inout"), ("pd", "in"), ("wake", "in"), ("settle_b", "in"), ("alive", "out")],
                  "comparator of vbg against A, injector into ng")
 
 # trickle tail, works with no core current
@@ -44,5 +44,19 @@ cell.add("nfet_g5v0d10v5", "MAPDN", ["alive", "pd", "vss", "vss"], W=0.42, L=1, 
 # injector into ng
 cell.add("pfet_g5v0d10v5", "MJ", ["inject", "alive", "vdda", "vdda"], W=0.42, L=20, note="about 1.6 uA, ng rises 0.2 V/us")
 cell.add("pfet_g5v0d10v5", "MJPD", ["ng", "pd", "inject", "vdda"], W=0.42, L=1, note="off in power-down")
+
+# Settling transconductor. Through the wake zero it drives ng from A - B
+# with the error amplifier's polarity, so the offset is stored on a core
+# near its current. The 5:4 pair lands the core about 8 % low, so VREF
+# approaches its band from below. The output switch opens one cycle before
+# the tail, because the tail's charge would otherwise land on ng.
+cell.add("pfet_g5v0d10v5", "MSE", ["settle_top", "settle_b", "vdda", "vdda"], W=2, L=1, note="off one cycle after the output switch")
+cell.add("pfet_g5v0d10v5", "MST0", ["settle_mid", "pg", "settle_top", "vdda"], W=18, L=20, note="1.5 leg units, 3.3 uA tail")
+cell.add("pfet_g5v0d10v5", "MST1", ["settle_tail", "pg", "settle_mid", "vdda"], W=18, L=20)
+cell.add("pfet_g5v0d10v5", "MSA", ["settle_mirror", "a", "settle_tail", "settle_tail"], W=50, L=1, nf=5, note="5:4, balances at A - B of about 8 mV")
+cell.add("pfet_g5v0d10v5", "MSB", ["settle_out", "b", "settle_tail", "settle_tail"], W=40, L=1, nf=4, note="weak inversion, gm about 40 uS")
+cell.add("nfet_g5v0d10v5", "MSM", ["settle_mirror", "settle_mirror", "vss", "vss"], W=8, L=4, note="mirror load near the level of ng")
+cell.add("nfet_g5v0d10v5", "MSO", ["settle_out", "settle_mirror", "vss", "vss"], W=8, L=4)
+cell.add("nfet_g5v0d10v5", "MSS", ["settle_out", "wake", "ng", "vss"], W=1, L=0.5, note="output switch, open outside the wake zero")
 
 cell.write(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
