@@ -9,24 +9,25 @@ module tb_sequencer_reset;
     logic clk = 1'b0;
     logic pd;
     logic alive = 1'b0;
-    logic pd_core, s1, s2, s3, s4, ready;
-    logic [5:0] outputs, unknown;
+    logic pd_core, wake, settle, s1, s2, s3, s4, ready;
+    logic [7:0] outputs, unknown;
 
-    sequencer dut (.clk, .pd, .alive, .pd_core, .s1, .s2, .s3, .s4, .ready);
+    sequencer dut (.clk, .pd, .alive, .pd_core, .wake, .settle, .s1, .s2, .s3, .s4, .ready);
 
-    assign outputs = {pd_core, s1, s2, s3, s4, ready};
+    assign outputs = {pd_core, wake, settle, s1, s2, s3, s4, ready};
 
     always #500 clk = ~clk;
 
     task automatic sample;
-        for (int i = 0; i < 6; i++)
+        for (int i = 0; i < $bits(outputs); i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                 unknown[i] = 1'b1;
     endtask
 
     // Every flop starts unknown. PD is asserted before the first clock edge,
     // so only the asynchronous reset can clear them, then the outputs are
-    // sampled with PD held, after release and once alive is up.
+    // sampled with PD held, after release, through the wake zero and once
+    // alive is up, over a whole auto-zero period.
     initial begin
         unknown = '0;
         #10;
@@ -37,7 +38,7 @@ module tb_sequencer_reset;
         pd = 1'b0;
         repeat (6) @(negedge clk) sample();
         alive = 1'b1;
-        repeat (40) @(negedge clk) sample();
+        repeat (60) @(negedge clk) sample();
         $display("unknown_outputs = %0d", $countones(unknown));
         $finish;
     end
