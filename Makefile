@@ -11,7 +11,7 @@ CELLS        := $(basename $(notdir $(wildcard xschem/cowbird_*.sch)))
 SCHEMATICS   := $(CELLS:%=xschem/%.sch)
 NETLISTS     := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all schematics netlists rtl layout clean
+.PHONY: all schematics netlists rtl layout layout-png clean
 .SECONDARY:
 
 all: netlists rtl layout
@@ -54,6 +54,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	    || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "error: layout/$*.tcl wrote no $@"; tail -20 $(BUILD)/layout/$*.log; exit 1; }
 
+# pictures in doc/plots, committed
+layout-png: $(LAYOUTS)
+	$(PYTHON_EXE) doc/plots/make_layout_png.py
+
 clean:
 	rm -rf $(BUILD)
 
@@ -62,7 +66,7 @@ clean:
 # ----------------------------------------------------------------------------
 # Each target installs what it needs first, so both work on a fresh machine.
 
-.PHONY: setup main test deadband ngstep signoff
+.PHONY: setup main test deadband ngstep signoff crossings mismatch tolerances
 
 setup:
 	tools/setup.sh
@@ -82,6 +86,21 @@ ngstep: setup all
 
 signoff: setup all
 	signoff run signoff/bandgap.toml
+
+# each block's shortest bench at the crossings of the ranges
+crossings: setup all
+	benches/crossings/run.sh 4
+
+# the tran bench at ten times tighter tolerances, at ss_cold and ff_hot
+tolerances: setup all
+	signoff sim benches/tolerances/tight.toml tran --corner ss_cold --at temp=-40 --at vdd=3.0 --samples 0 \
+	    --out $(BUILD)/tolerances/ss_cold
+	signoff sim benches/tolerances/tight.toml tran --corner ff_hot --at temp=125 --at vdd=3.6 --samples 0 \
+	    --out $(BUILD)/tolerances/ff_hot
+
+# the tran bench with 200 fixed seeds at tt, then one block's mismatch at a time
+mismatch: setup all
+	benches/mismatch/run.sh 4
 
 # ----------------------------------------------------------------------------
 # Sequencer

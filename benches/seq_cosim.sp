@@ -27,7 +27,8 @@ rpd      pd_in    pd 1k
 valive   alive_in 0 pwl(0 0 6u 0 6.005u {vdd} 50u {vdd} 50.005u 0 60u 0 60.005u {vdd})
 ralive   alive_in alive 1k
 
-xcontrol vdda vddl 0 clk pd alive ready pd_a pd_a_b wake settle_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b cowbird_control
+xcontrol vdda vddl 0 clk pd alive ready pd_a pd_a_b pd_buf pd_buf_b wake settle_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b
++        cowbird_control
 
 * ----------------------------------------------------------------------------
 * Loads
@@ -35,6 +36,8 @@ xcontrol vdda vddl 0 clk pd alive ready pd_a pd_a_b wake settle_b s1 s1_b s2 s2_
 
 cpd_a    pd_a   0 50f
 cpd_a_b  pd_a_b 0 50f
+cpd_buf  pd_buf 0 50f
+cpd_buf_b pd_buf_b 0 50f
 cwake    wake   0 50f
 csettle_b settle_b 0 50f
 cs1      s1     0 50f

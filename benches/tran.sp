@@ -15,7 +15,7 @@ vpd   pd_in  0 pwl(0 0 10n {vddl} 2u {vddl} 2.005u 0)
 .control
 save v(vref) i(vdda) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.s4) v(pd) v(xdut.xcore.out) v(xdut.xcore.ng) v(xdut.vbg) v(xdut.xcore.top)
 + v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.alive) v(ready)
-tran 10n 110u 0 20n
+tran 10n 120u 0 20n
 let vref   = v(vref)
 let idd    = i(vdda)
 let offset = v(xdut.xcore.a) - v(xdut.xcore.b)

@@ -157,3 +157,175 @@ plan and are handled as follows.
        50 us later.
      - Project row vref_pd (at most 5 mV at every corner) with the planted
        fault tests/faults/vref_pulldown_off.patch.
+
+3 Review of the first circuit
+-----------------------------
+
+The first circuit, built on the schematic and meeting every binding row at
+tt, ss_cold and ff_hot, was run at the crossings of the specification's
+ranges and its netlists and waveforms were read. The table gives each case
+in the words of this project. Figures after the fix come from the tran
+bench at the wake row's six points of temperature and supply at each
+corner, with the core's four drawn cells extracted (runs tranD of
+``signoff sim signoff/bandgap.toml tran``), unless the entry names another
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Wake-up took 24.4 us at ss, 3.0 V, 125 C and 22.4 us at ff, 3.0 V,
+       125 C. The wake zero stored the offset while the core still started
+       (vbg near 0.63 V), and VREF sat 5.7 to 6.3 mV low until the settling
+       zero.
+     - high
+     - A settling transconductor in the start-up drives ng from A - B
+       through the wake zero, which ends four synchronised cycles after
+       alive, so the offset is stored within about 8 % of the core's
+       current. The settling amplify and zero are gone.
+     - Locked wake row at all six points of every corner: 13.2 to 18.2 us,
+       the slowest at ss, 3.0 V, 125 C.
+   * - R2
+     - VREF overshot after PD release to 1.37 V at tt, 1.43 V at ss_cold
+       and 1.66 V at ff, 3.6 V, -40 C. The injector ran open loop and the
+       buffer started late from a gate held at VSS.
+     - high
+     - The settling transconductor closes the start-up loop. The buffer
+       holds its output stage on in power-down and wakes one cycle before
+       the core, while the start-up holds vbg at VSS.
+     - tran prints vref_peak_v; project row wake_peak, at most 1.0815 V, at
+       the six points: 1.047 to 1.056 V.
+   * - R3
+     - No schematic carried an estimated wire load.
+     - medium
+     - 0.1 fF per um of estimated route on every net that joins device
+       groups inside an undrawn cell, and on the nets between cells in the
+       hand-written levels (2 to 20 fF). The drawn cells carry their
+       extraction instead.
+     - Present in every built netlist of the undrawn cells and in
+       cowbird_bandgap and cowbird_bandgap_core.
+   * - R4
+     - The amplifier's folded-branch sinks left saturation at hot, and the
+       gain fell to 73.8 dB at ss, 3.0 V, 125 C.
+     - medium
+     - Sinks biased from a local 16-times diode, with room for the
+       cascode, and a real share of current in the folded branch.
+     - The ota bench prints the sink margin (at least +57 mV) and branch
+       current. ota_gain with 16 seeds at 125 C: 79.8 to 98.2 dB at
+       ss_cold and 82.4 to 102.4 dB at ff_hot.
+   * - R5
+     - The ota bench biased the amplifier from ideal sources.
+     - low
+     - The bench runs the fixed-phase core with C_os and the switches.
+     - ota bench in CI.
+   * - R6
+     - The S2 and S3 handovers broke before they made only through
+       level-shifter skew, about 1.6 ns.
+     - medium
+     - A make delay in the control block (a buffer, two delay gates and an
+       AND gate on each phase) delays every closing edge.
+     - tran prints the smallest gap of each handover at 1.0 V of gate;
+       project rows of at least 1 ns at the six points (2.7 to 5.7 ns) and
+       over 16 seeds at each corner.
+   * - R7
+     - The irregular leaf cells were typed out by a script as grids of
+       devices with fixed junction areas.
+     - medium
+     - ota and az_switch are drawn by hand in xschem with the kit's
+       junction expressions and are the LVS source of their layouts. The
+       other irregular cells follow with the datasheet.
+     - Every locked row, with ota and az_switch extracted.
+   * - R8
+     - READY rose 1.9 to 4.1 us before VREF was in its band at 125 C, and
+       about 29 us early on a slow VDDA ramp, because the wake count ran on
+       through the wake zero.
+     - high
+     - READY rises eight cycles into the first amplify phase after a wake
+       and falls with alive. No count runs in the wake zero.
+     - tran and startup print ready_lead_us; project rows ready_lead and
+       startup_ready_lead, at most 0: READY follows VREF into its band by
+       4.3 us or more. The sequencer testbench checks READY against a slow
+       ramp with alive toggling. The VDDA ramp cases are pending.
+
+4 Review of the wake-sequence change
+------------------------------------
+
+The change above was given, with the specification and the plan, to a
+reviewer who had no part in it, with the task of breaking it at the worst
+corner. The reviewer ran the tran, startup and pd benches and probes of
+their decks on the schematic of the first cut. Each finding is kept with
+what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - The first amplify phase came late enough at ss that the 110 us tran
+       run had no third period, so no figure was printed.
+     - high
+     - tran runs to 120 us; the measured period stays the third, because
+       the second holds the step of the first periodic zero.
+     - tran at every wake-row point prints its figures; startup measures
+       its third period too.
+   * - W2
+     - With READY four cycles into the first amplify, READY led VREF by
+       0.49 us at ss, 3.0 V, 125 C, and by 0.77 us with -8 mV on the
+       settling pair.
+     - high
+     - Eight cycles.
+     - Project rows ready_lead and startup_ready_lead.
+   * - W3
+     - The settling tail, 720 um2 of gate on pg, stepped pg by 24 mV when it
+       turned off; with 10 mV of pair offset VREF peaked at 1.139 V.
+     - high
+     - A 5 um2 tail carrying the same 3.2 uA, and a settling pair of
+       L = 4 um, because VREF lands about 1 % higher for each mV of pair
+       offset.
+     - wake_peak at the six points, and 16 seeds at ff, 3.6 V, -40 C
+       outside CI (section 5 of the README).
+   * - W4
+     - On VDDA ramps with PD low, READY was high with VDDA at 1.3 V and
+       VREF at 0, and VREF overshot to 1.19 to 1.31 V.
+     - high
+     - A VDDA-good detector that holds the sequencer in power-down; it
+       comes with the supply guard.
+     - Pending (review_8_ramps, supply_guard), with the figures.
+   * - W5
+     - The buffer's held-off state coupled into vbg on release (-0.58 V)
+       and on PD assertion (+1.46 V), and VREF went to -0.15 V.
+     - medium
+     - The buffer wakes one cycle before the core, and vbg is held at VSS
+       in power-down.
+     - tran at the six points. The lowest VREF after release is read from
+       the waveforms, not printed.
+   * - W6
+     - The first periodic zero moves VREF by 0.5 to 1.6 mV, because the
+       wake zero is taken with the core about 8 % low.
+     - medium
+     - Kept: it uses a third of the 5.2 mV band and READY waits for the
+       loop. A landing nearer the current would let pair offset push VREF
+       over the top of its band.
+     - tran measures the third period, after that step.
+   * - W7
+     - No row guarded the change.
+     - medium
+     - Project rows wake_peak, ready_lead, startup_ready_lead and the gap
+       rows, with 16 seeds on the gaps.
+     - signoff/bandgap.toml.
+   * - W8
+     - Without VDDL, the wake and settle level shifters can come up high.
+     - low
+     - The supply guard must force them low too.
+     - Pending with the supply guard.

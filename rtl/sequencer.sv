@@ -8,6 +8,7 @@ module sequencer (
     input  logic clk,
     input  logic pd,
     input  logic alive,
+    output logic pd_buffer,
     output logic pd_core,
     output logic wake,
     output logic settle,
@@ -25,7 +26,7 @@ module sequencer (
     localparam int AMPLIFY_CYCLES = 27;
     localparam int ZERO_CYCLES    = 3;
     localparam int ALIVE_CYCLES   = 4;
-    localparam int READY_CYCLES   = 4;
+    localparam int READY_CYCLES   = 8;
 
     typedef enum logic [2:0] {
         WAKE_ZERO,
@@ -41,15 +42,19 @@ module sequencer (
     // Reset synchroniser
     // ------------------------------------------------------------------------
 
+    // The buffer is released one cycle before the core, so its first stage
+    // has settled while the core still holds vbg at VSS.
     logic reset_meta;
 
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
             reset_meta <= 1'b1;
+            pd_buffer  <= 1'b1;
             pd_core    <= 1'b1;
         end else begin
             reset_meta <= 1'b0;
-            pd_core    <= reset_meta;
+            pd_buffer  <= reset_meta;
+            pd_core    <= pd_buffer;
         end
     end
 

@@ -19,4 +19,16 @@ xaz     out inn ng a b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vss cowbird_az_switch
 * start-up
 xstart  vdda vss vbg a b pg ng pd wake settle_b alive cowbird_startup
 
+* estimated wire loads between the cells, 0.1 fF per um of route; the
+* amplifier and its switch cell abut, so inn and out run about 20 um
+cw_a     a     vss 10f
+cw_b     b     vss 10f
+cw_pg    pg    vss 10f
+cw_ng    ng    vss 10f
+cw_inn   inn   vss 2f
+cw_out   out   vss 2f
+cw_vbg   vbg   vss 5f
+cw_nbias nbias vss 10f
+cw_alive alive vss 20f
+
 .ends cowbird_bandgap_core

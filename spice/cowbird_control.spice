@@ -9,7 +9,7 @@ xdelay1 delayed0 vss vss vddl vddl delayed1 sky130_fd_sc_hd__dlygate4sd3_1
 xand    buffered delayed1 vss vss vddl vddl out sky130_fd_sc_hd__and2_1
 .ends cowbird_make_delay
 
-.subckt cowbird_control vdda vddl vss clk pd alive ready pd_a pd_a_b wake settle_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b
+.subckt cowbird_control vdda vddl vss clk pd alive ready pd_a pd_a_b pd_buf pd_buf_b wake settle_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b
 
 * ----------------------------------------------------------------------------
 * Inputs
@@ -33,16 +33,18 @@ abridge_in    [clk pd_l alive_l] [clk_d pd_d alive_d] bridge_in
 * output change that is later than its delay, and a step cut again after
 * that gives a time reversal, so the delay is set to the decks' 20 ns
 * maximum step and outputs never cut a step.
-asequencer    [clk_d pd_d alive_d] [pd_core_d wake_d settle_d s1_d s2_d s3_d s4_d ready_d] sequencer
+asequencer    [clk_d pd_d alive_d] [pd_buffer_d pd_core_d wake_d settle_d s1_d s2_d s3_d s4_d ready_d] sequencer
 .model sequencer d_cosim (simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=20e-9)
 
-abridge_out   [pd_core_d wake_d settle_d s1_d s2_d s3_d s4_d ready_d] [pd_core_x wake_x settle_x s1_x s2_x s3_x s4_x ready_x] bridge_out
+abridge_out   [pd_buffer_d pd_core_d wake_d settle_d s1_d s2_d s3_d s4_d ready_d]
++             [pd_buffer_x pd_core_x wake_x settle_x s1_x s2_x s3_x s4_x ready_x] bridge_out
 .model bridge_out dac_bridge (out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=2e-10 t_fall=2e-10)
 
 * ----------------------------------------------------------------------------
 * Output drivers
 * ----------------------------------------------------------------------------
 
+xbuffer_pd_buf  pd_buffer_x vss vss vddl vddl pd_buffer_l sky130_fd_sc_hd__buf_2
 xbuffer_pd_core pd_core_x vss vss vddl vddl pd_core_l sky130_fd_sc_hd__buf_2
 xbuffer_wake    wake_x    vss vss vddl vddl wake_l    sky130_fd_sc_hd__buf_2
 xbuffer_settle  settle_x  vss vss vddl vddl settle_l  sky130_fd_sc_hd__buf_2
@@ -64,6 +66,7 @@ xmake_s4        s4_x      s4_l      vss vddl cowbird_make_delay
 * Level shifters
 * ----------------------------------------------------------------------------
 
+xshift_pd_buf vdda vddl vss pd_buffer_l pd_buf pd_buf_b cowbird_level_shifter
 xshift_pd     vdda vddl vss pd_core_l pd_a pd_a_b cowbird_level_shifter
 xshift_wake   vdda vddl vss wake_l    wake wake_b cowbird_level_shifter
 xshift_settle vdda vddl vss settle_l  settle settle_b cowbird_level_shifter

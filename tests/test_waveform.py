@@ -161,7 +161,8 @@ def test_ready_lead_either_side(tmp_path):
         path = tmp_path / f"ready_{ready_at:g}.txt"
         make_tran_case.write(path, ready_at=ready_at)
         found = tran.figures(path, 3, 3.3, 1.8)
-        assert found["ready_lead_us"] == pytest.approx(1e6 * (settled - ready_at), abs=0.01)
+        assert found["ready_lead_us"] == pytest.approx(max(0.0, 1e6 * (settled - ready_at)), abs=0.01)
+        assert found["ready_after_us"] == pytest.approx(1e6 * (ready_at - settled), abs=0.01)
 
 
 def test_ready_never_rising_fails(tmp_path):

@@ -71,9 +71,10 @@ def figures(path, period_number, vdda, vddl):
         # the highest VREF from PD release on; before release the supplies
         # are still settling from the operating point
         "vref_peak_v": float(wave["vref"][time >= release].max()),
-        # how long READY rises before VREF settles into its band; negative
-        # where READY follows
-        "ready_lead_us": 1e6 * (release + wake - ready_rises[0]),
+        # how long READY rises before VREF settles into its band, zero where
+        # READY follows, and how long it follows
+        "ready_lead_us": 1e6 * max(0.0, release + wake - ready_rises[0]),
+        "ready_after_us": 1e6 * (ready_rises[0] - release - wake),
         "gap_s2_s3_ns": 1e9 * handover_gap(time, wave["s2"], wave["s3"], GATE_LEVEL, release),
         "gap_s3_s2_ns": 1e9 * handover_gap(time, wave["s3"], wave["s2"], GATE_LEVEL, release),
         "idd_ua": -1e6 * average(time, wave["idd"], start, end),

@@ -21,3 +21,8 @@ A start-up injector that drives ng in proportion to A - B until S4 first
 closes was also tried. It landed the core at 94 to 104 % of its current
 and met the wake-up time, but it was not kept, because the settling zero
 does the same in the sequencer with no analog parts.
+
+The settling amplify and zero were later replaced by a settling
+transconductor in the start-up (see the note on the wake-up that missed
+its row hot and overshot), because at 125 C the settling zero ended too
+late for the wake-up time.

@@ -9,7 +9,7 @@ module tb_sequencer;
     localparam real PERIOD = 1000.0;
 
     localparam int ALIVE_CYCLES   = 4;    // synchronised alive ending the wake zero
-    localparam int READY_CYCLES   = 4;    // into the first amplify
+    localparam int READY_CYCLES   = 8;    // into the first amplify
     localparam int AMPLIFY_CYCLES = 27;
     localparam int ZERO_CYCLES    = 3;
     localparam int PERIOD_CYCLES  = 32;
@@ -23,12 +23,12 @@ module tb_sequencer;
     logic clk = 1'b0;
     logic pd = 1'b1;
     logic alive = 1'b0;
-    logic pd_core, wake, settle, s1, s2, s3, s4, ready;
+    logic pd_buffer, pd_core, wake, settle, s1, s2, s3, s4, ready;
 
     int failures = 0;
     int edge_count = 0;
 
-    sequencer dut (.clk, .pd, .alive, .pd_core, .wake, .settle, .s1, .s2, .s3, .s4, .ready);
+    sequencer dut (.clk, .pd, .alive, .pd_buffer, .pd_core, .wake, .settle, .s1, .s2, .s3, .s4, .ready);
 
     always #(PERIOD / 2) clk = ~clk;
     always @(posedge clk) edge_count++;
@@ -114,9 +114,10 @@ module tb_sequencer;
         logic ready_expected;
 
         // Icarus 13 gets $isunknown of a concatenation wrong, so reduce instead.
-        if ((^{pd_core, phase, wake, settle, ready}) === 1'bx)
-            fail($sformatf("unknown output pd_core=%b s=%b wake=%b settle=%b ready=%b",
-                           pd_core, phase, wake, settle, ready));
+        if ((^{pd_buffer, pd_core, phase, wake, settle, ready}) === 1'bx)
+            fail($sformatf("unknown output pd_buffer=%b pd_core=%b s=%b wake=%b settle=%b ready=%b",
+                           pd_buffer, pd_core, phase, wake, settle, ready));
+        if (pd_buffer && !pd_core) fail("buffer in power-down with the core running");
         if (dut.alive_sync !== alive_q2) fail("alive synchroniser is not two flops");
 
         if (pd_core || !alive_seen) wake_pending = 1'b1;
@@ -209,9 +210,10 @@ module tb_sequencer;
     endtask
 
     task automatic check_off(input string when);
-        if (pd_core !== 1'b1 || phase !== OFF || wake !== 1'b0 || settle !== 1'b0 || ready !== 1'b0)
-            fail($sformatf("%s: pd_core=%b s=%b wake=%b settle=%b ready=%b",
-                           when, pd_core, phase, wake, settle, ready));
+        if (pd_buffer !== 1'b1 || pd_core !== 1'b1 || phase !== OFF || wake !== 1'b0 || settle !== 1'b0 ||
+            ready !== 1'b0)
+            fail($sformatf("%s: pd_buffer=%b pd_core=%b s=%b wake=%b settle=%b ready=%b",
+                           when, pd_buffer, pd_core, phase, wake, settle, ready));
     endtask
 
     // outputs after an edge against {s1, s2, s3, s4}, wake, settle, ready
@@ -222,15 +224,20 @@ module tb_sequencer;
                            when, label, phase, wake, settle, ready, s, w, st, r));
     endtask
 
-    // PD released between edges; returns the edge on which pd_core fell
+    // PD released between edges; the buffer wakes on the second edge and the
+    // core on the third. Returns the edge on which pd_core fell.
     task automatic release_pd(output int release_edge);
         @(posedge clk);
         #(PERIOD * 0.3);
         pd = 1'b0;
         wait_edges(1);
-        if (pd_core !== 1'b1) fail("pd_core released one edge after PD");
+        if (pd_buffer !== 1'b1 || pd_core !== 1'b1) fail("power-down released one edge after PD");
         wait_edges(1);
-        if (pd_core !== 1'b0) fail("pd_core not released two edges after PD");
+        if (pd_buffer !== 1'b0) fail("buffer not released two edges after PD");
+        if (pd_core !== 1'b1) fail("core released with the buffer");
+        if (phase !== OFF || wake !== 1'b0 || settle !== 1'b0) fail("outputs moved on the buffer's release edge");
+        wait_edges(1);
+        if (pd_core !== 1'b0) fail("pd_core not released three edges after PD");
         release_edge = edge_count;
         if (phase !== OFF || wake !== 1'b0 || settle !== 1'b0) fail("outputs moved on the release edge");
         wait_edges(1);
@@ -333,7 +340,7 @@ module tb_sequencer;
         wait_edges(10);
         expect_outputs("alive fall in amplify", "wake zero held", ZERO, 1'b1, 1'b1, 1'b0);
 
-        // alive returns, ready four cycles into the first amplify
+        // alive returns, ready eight cycles into the first amplify
         #(PERIOD * 0.4);
         alive = 1'b1;
         wait_edges(1);
@@ -494,7 +501,7 @@ module tb_sequencer;
 
         // last alive rise, caught at a: alive_sync high from a+1, four
         // synchronised cycles a+2 to a+5 end the wake zero at a+5, the first
-        // amplify at a+6, six edges after a, READY at a+10
+        // amplify at a+6, six edges after a, READY at a+14
         alive = 1'b1;
         wait_edges(1);
         alive_edge = edge_count;

@@ -9,12 +9,12 @@ module tb_sequencer_reset;
     logic clk = 1'b0;
     logic pd;
     logic alive = 1'b0;
-    logic pd_core, wake, settle, s1, s2, s3, s4, ready;
-    logic [7:0] outputs, unknown;
+    logic pd_buffer, pd_core, wake, settle, s1, s2, s3, s4, ready;
+    logic [8:0] outputs, unknown;
 
-    sequencer dut (.clk, .pd, .alive, .pd_core, .wake, .settle, .s1, .s2, .s3, .s4, .ready);
+    sequencer dut (.clk, .pd, .alive, .pd_buffer, .pd_core, .wake, .settle, .s1, .s2, .s3, .s4, .ready);
 
-    assign outputs = {pd_core, wake, settle, s1, s2, s3, s4, ready};
+    assign outputs = {pd_buffer, pd_core, wake, settle, s1, s2, s3, s4, ready};
 
     always #500 clk = ~clk;
 

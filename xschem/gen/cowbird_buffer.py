@@ -96,4 +96,14 @@ cell.add("nfet_g5v0d10v5", "MNS3", ["mirror_sw", "pd_b", "vss", "vss"], W=4, L=0
 cell.add("nfet_g5v0d10v5", "MNS4", ["first_sw", "pd_b", "vss", "vss"], W=4, L=0.5,
          note="load switch, output side, matches MNS3")      # matches MNS3
 
+# ----------------------------------------------------------------------------
+# Estimated wire loads
+# ----------------------------------------------------------------------------
+cell.wire("first", 10)  # along the four MN6 devices, MPU and RZ, about 100 um
+cell.wire("pbias", 10)  # tail, bias diode, MP7 and CB, about 100 um
+cell.wire("tail", 6)  # across the two 60 um pair devices
+cell.wire("mirror", 3)
+cell.wire("zero", 2)
+cell.wire("out", 5)
+
 cell.write(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))

@@ -38,4 +38,9 @@ cell.add("nfet_g5v0d10v5", "MBN", ["nbias", "nbias", "vss", "vss"], W=1, L=4, no
 cell.add("pfet_g5v0d10v5", "MPD", ["pg", "pd_b", "vdda", "vdda"], W=1, L=1, note="pulls the gate line to VDDA")
 cell.add("nfet_g5v0d10v5", "MND", ["nbias", "pd", "vss", "vss"], W=1, L=1, note="parks every mirrored bias")
 
+# ----------------------------------------------------------------------------
+# Estimated wire loads
+# ----------------------------------------------------------------------------
+cell.wire("pg", 20)  # gate line along the master and three legs, about 200 um
+
 cell.write(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))

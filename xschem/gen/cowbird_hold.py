@@ -23,4 +23,9 @@ for index in range(4):
 # power-down
 cell.add("nfet_g5v0d10v5", "MPD", ["ng", "pd", "vss", "vss"], W=0.42, L=1, note="discharges ng")
 
+# ----------------------------------------------------------------------------
+# Estimated wire loads
+# ----------------------------------------------------------------------------
+cell.wire("ng", 13)  # across the four C_hold plates, about 130 um
+
 cell.write(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))

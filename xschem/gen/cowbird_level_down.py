@@ -24,4 +24,9 @@ cell.add("pfet_01v8", "MP_OUT", ["out", "in_b", "vddl", "vddl"], W=1, L=0.15,
 cell.add("nfet_01v8", "MN_OUT", ["out", "in_b", "vss", "vss"], W=0.5, L=0.15,
          note="minimum inverter")
 
+# ----------------------------------------------------------------------------
+# Estimated wire loads
+# ----------------------------------------------------------------------------
+cell.wire("in_b", 2)
+
 cell.write(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))

@@ -43,4 +43,11 @@ cell.add("pfet_g5v0d10v5", "MP_OUT", ["out", "out_b", "vdda", "vdda"], W=0.42, L
 cell.add("nfet_g5v0d10v5", "MN_OUT", ["out", "out_b", "vss", "vss"], W=1, L=0.5,
          note="1/0.5: fast out fall into 50 fF")
 
+# ----------------------------------------------------------------------------
+# Estimated wire loads
+# ----------------------------------------------------------------------------
+cell.wire("node", 2)
+cell.wire("node_b", 2)
+cell.wire("out_b", 2)
+
 cell.write(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))

@@ -51,12 +51,31 @@ cell.add("pfet_g5v0d10v5", "MJPD", ["ng", "pd", "inject", "vdda"], W=0.42, L=1, 
 # approaches its band from below. The output switch opens one cycle before
 # the tail, because the tail's charge would otherwise land on ng.
 cell.add("pfet_g5v0d10v5", "MSE", ["settle_top", "settle_b", "vdda", "vdda"], W=2, L=1, note="off one cycle after the output switch")
-cell.add("pfet_g5v0d10v5", "MST0", ["settle_mid", "pg", "settle_top", "vdda"], W=18, L=20, note="1.5 leg units, 3.3 uA tail")
-cell.add("pfet_g5v0d10v5", "MST1", ["settle_tail", "pg", "settle_mid", "vdda"], W=18, L=20)
-cell.add("pfet_g5v0d10v5", "MSA", ["settle_mirror", "a", "settle_tail", "settle_tail"], W=50, L=1, nf=5, note="5:4, balances at A - B of about 8 mV")
-cell.add("pfet_g5v0d10v5", "MSB", ["settle_out", "b", "settle_tail", "settle_tail"], W=40, L=1, nf=4, note="weak inversion, gm about 40 uS")
+# The tail turns off with 5 um2 of gate on pg: 720 um2 of leg-sized tail
+# stepped pg by 24 mV at the end of the wake, and VREF overshot with it.
+# A 1.7 times stronger tail made the start-up ring at ff, -40 C.
+cell.add("pfet_g5v0d10v5", "MST", ["settle_tail", "pg", "settle_top", "vdda"], W=1.3, L=4, note="3.2 uA at every corner")
+# VREF lands about 1 % higher for each mV of pair offset, so the pair is
+# long: with L = 1, 10 mV of offset took the peak to 1.091 V.
+cell.add("pfet_g5v0d10v5", "MSA", ["settle_mirror", "a", "settle_tail", "settle_tail"], W=50, L=4, nf=5, note="5:4, balances at A - B of about 8 mV")
+cell.add("pfet_g5v0d10v5", "MSB", ["settle_out", "b", "settle_tail", "settle_tail"], W=40, L=4, nf=4, note="weak inversion, 360 um2 against offset")
 cell.add("nfet_g5v0d10v5", "MSM", ["settle_mirror", "settle_mirror", "vss", "vss"], W=8, L=4, note="mirror load near the level of ng")
 cell.add("nfet_g5v0d10v5", "MSO", ["settle_out", "settle_mirror", "vss", "vss"], W=8, L=4)
 cell.add("nfet_g5v0d10v5", "MSS", ["settle_out", "wake", "ng", "vss"], W=1, L=0.5, note="output switch, open outside the wake zero")
+
+# vbg held at VSS in power-down, so the buffer, which wakes one cycle
+# earlier, can settle its first stage against a quiet input
+cell.add("nfet_g5v0d10v5", "MVC", ["vbg", "pd", "vss", "vss"], W=1, L=1, note="tap clamp, minimum leakage size")
+
+# ----------------------------------------------------------------------------
+# Estimated wire loads
+# ----------------------------------------------------------------------------
+cell.wire("tail", 3)
+cell.wire("cmp", 2)
+cell.wire("alive", 3)
+cell.wire("inject", 2)
+cell.wire("settle_tail", 3)
+cell.wire("settle_mirror", 2)
+cell.wire("settle_out", 2)
 
 cell.write(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))

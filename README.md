@@ -11,8 +11,15 @@ logic supply (VDDL), clocked at 1 MHz, runs power-down, wake-up and the
 auto-zero phases through level shifters. In power-down VREF is pulled to
 ground.
 
-The whole macro is built at transistor level (schematic). No block is
-drawn yet, and every figure below comes from the schematic.
+The whole macro is built at transistor level. The four cells of the core
+that set its accuracy are drawn in Magic (cowbird_ota, cowbird_az_switch,
+cowbird_pnp_array and cowbird_res_array), pass DRC in the KLayout and Magic
+decks and LVS, and every row below simulates their extraction (C only).
+The other cells are simulated from their schematics, with an estimated
+wire load of 0.1 fF per um of expected route on every net that joins
+device groups or cells (2 to 20 fF a net), until they are drawn. Every
+cell and subcircuit name carries the prefix cowbird_, and the layout cells
+take the same names.
 
 ## 1 Block diagram
 
@@ -109,16 +116,47 @@ The macro has these ports.
 ## 4 Sequence
 
 PD resets the sequencer at once, opens every switch, pulls pg to VDDA and
-ng and VREF to VSS. After PD falls, the sequencer releases the core on the
-second clock edge and zeroes until two cycles after alive. The first
-amplify phase lasts 8 cycles and is followed by a zero taken on the settled
-loop, because the wake zero stores A where the start-up left it. From then
-on each period is 3 cycles of zero, one gap with S2 held, 27 cycles of
-amplify and one gap with S3 held, so C_os always has one plate driven.
-READY rises 20 cycles after release once alive is high. If alive falls,
+ng, vbg and VREF to VSS. After PD falls, the sequencer releases the output
+buffer on the second clock edge and the core on the third, so the buffer's
+first stage has settled against a quiet input when vbg starts to rise. The
+core then zeroes while the start-up injects into ng, until alive has been
+high for four synchronised cycles. Through this wake zero a settling
+transconductor in the start-up drives ng from A - B, so the offset is
+stored with the core within about 8 % of its current. After one gap with S2
+held, each period is 27 cycles of amplify, one gap with S3 held, 3 cycles
+of zero and one gap with S2 held, so C_os always has one plate driven.
+READY rises eight cycles into the first amplify phase. If alive falls,
 READY drops and the wake sequence starts again.
 
-## 5 Building and testing
+The switches that change over on one clock edge (S2 and S3) break before
+they make: the control block delays each closing edge by two delay gates,
+which leaves a gap of 2.7 ns or more at 1.0 V of gate at every corner.
+
+## 5 Layout of the core
+
+Each drawn cell is one Magic Tcl script in layout/, which places the kit's
+own device generators and writes the routing out rectangle by rectangle.
+`make layout` writes build/layout/CELL.mag and CELL.gds, and `make
+layout-png` draws the pictures below from the GDS. Each cell has a sign-off
+configuration of its own (signoff/CELL.toml) with DRC, LVS and one row on
+the cell alone, simulated from its extraction.
+
+| Cell | Matching | Own row | Limit | Extracted |
+|------|----------|---------|-------|-----------|
+| cowbird_ota | input pair, mirror and cascode pairs in common centroid with dummies, guard ring | ota_cell_gain, DC gain | at least 66 dB | OTA_GAIN |
+| cowbird_az_switch | C_os as a unit array with a dummy ring, each switch dummy beside its switch | s1_step, charge S1 leaves on C_os as a step on inn | within 0.25 mV | S1_STEP |
+| cowbird_pnp_array | Q1 in the centre of the 5 x 5 array, dummy ring, guard ring | dvbe, V(e1) - V(e8) at 1 uA each | 53.9 to 55.0 mV | DVBE |
+| cowbird_res_array | R1, R2a, R2b and R3 interleaved on one centroid, dummies at both ends | r2_r1, R2 over R1 | 10.30 to 10.50 | R2_R1 |
+
+![Layout of cowbird_ota](doc/plots/layout_cowbird_ota.png)
+
+![Layout of cowbird_az_switch](doc/plots/layout_cowbird_az_switch.png)
+
+![Layout of cowbird_pnp_array](doc/plots/layout_cowbird_pnp_array.png)
+
+![Layout of cowbird_res_array](doc/plots/layout_cowbird_res_array.png)
+
+## 6 Building and testing
 
 Two commands do all the set-up on a fresh machine and run the work:
 
