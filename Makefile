@@ -66,7 +66,7 @@ clean:
 # ----------------------------------------------------------------------------
 # Each target installs what it needs first, so both work on a fresh machine.
 
-.PHONY: setup main test deadband ngstep signoff crossings mismatch tolerances
+.PHONY: setup main test deadband ngstep ota-margin signoff crossings mismatch tolerances
 
 setup:
 	tools/setup.sh
@@ -83,6 +83,9 @@ deadband: setup all
 
 ngstep: setup all
 	signoff sim signoff/bandgap.toml ngstep --corner tt
+
+ota-margin: setup all
+	signoff sim signoff/bandgap.toml ota_margin --schematic --at temp=-40,27,125
 
 signoff: setup all
 	signoff run signoff/bandgap.toml

@@ -28,7 +28,7 @@ Rpd     pd_drive   pd         10k
 Vpdb    vdda       pd_b_drive dc 0 pwl(0 0 10u 0 10.01u {vdd})
 Rpdb    pd_b_drive pd_b       10k
 
-Xdut    vdda    0       inp     out     nbias   pd      pd_b    buffer
+Xdut    vdda    0       inp     out     nbias   pd      pd_b    cowbird_buffer
 
 .control
 set num_threads=1

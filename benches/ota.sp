@@ -1,5 +1,5 @@
 * ============================================================================
-* ota.sp    error amplifier gain, gm, sink margin and folded-branch current
+* ota.sp    error amplifier gain and gm in the core
 * ============================================================================
 * The error amplifier sits in the bandgap core held in one phase
 * (benches/lib/ota_phase.spice): its nbias comes from the core mirror, its
@@ -10,6 +10,8 @@
 *   gain = v(out) / (v(inp) - v(inn))
 * amplify phase: S3 and S4 closed, out on ng (C_hold and the native sink);
 * zeroing phase: S1 and S2 closed, out on inn, ng held at the amplify level.
+* The sink margin and folded-branch current are probed on the devices in
+* benches/ota_margin.sp, which needs the schematic (`make ota-margin`).
 * gain_db is the lower of the two. gm is taken on a third amplify copy whose
 * ng is shorted to ground at AC through 1 F and a 0 V sense source.
 *
@@ -57,16 +59,8 @@ vsense sense 0 0
 
 .control
 set num_threads=1
-* folded-branch sinks (MNSL, MNSR) and cascodes (MNCL, MNCR) of both phases
 save v(xamp.a) v(xamp.b) v(xamp.inp) v(xamp.inn) v(xamp.out) v(xzero.a) v(xzero.inp) v(xzero.inn) v(xzero.out)
 save v(xgm.a) v(xgm.b) v(xgm.inp) v(xgm.inn) v(xgm.out) i(vcur) i(vsense)
-save @m.xamp.xota.xmnsl.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xamp.xota.xmnsl.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-save @m.xamp.xota.xmnsr.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xamp.xota.xmnsr.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-save @m.xzero.xota.xmnsl.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xzero.xota.xmnsl.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-save @m.xzero.xota.xmnsr.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xzero.xota.xmnsr.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-save @m.xamp.xota.xmnsl.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xamp.xota.xmnsr.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xamp.xota.xmncl.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xamp.xota.xmncr.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xzero.xota.xmncl.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xzero.xota.xmncr.msky130_fd_pr__nfet_g5v0d10v5[id]
 op
 
 * operating point of each phase
@@ -76,27 +70,7 @@ let zero_out_v    = v(xzero.out)
 let gm_offset_mv  = (v(xgm.a) - v(xgm.b)) * 1e3
 let iota_ua       = i(vcur) * 1e6
 
-* sink margin, vds - vdsat of each folded-branch sink in both phases, worst
-let m1 = @m.xamp.xota.xmnsl.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xamp.xota.xmnsl.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let m2 = @m.xamp.xota.xmnsr.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xamp.xota.xmnsr.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let m3 = @m.xzero.xota.xmnsl.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xzero.xota.xmnsl.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let m4 = @m.xzero.xota.xmnsr.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xzero.xota.xmnsr.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let ma = (m1 + m2 - abs(m1 - m2)) / 2
-let mz = (m3 + m4 - abs(m3 - m4)) / 2
-let sink_margin_mv = (ma + mz - abs(ma - mz)) / 2 * 1e3
-
-* folded-branch current (the cascode's), lowest, and its share of the sink
-let f1 = @m.xamp.xota.xmncl.msky130_fd_pr__nfet_g5v0d10v5[id]
-let f2 = @m.xamp.xota.xmncr.msky130_fd_pr__nfet_g5v0d10v5[id]
-let f3 = @m.xzero.xota.xmncl.msky130_fd_pr__nfet_g5v0d10v5[id]
-let f4 = @m.xzero.xota.xmncr.msky130_fd_pr__nfet_g5v0d10v5[id]
-let fa = (f1 + f2 - abs(f1 - f2)) / 2
-let fz = (f3 + f4 - abs(f3 - f4)) / 2
-let ifold = (fa + fz - abs(fa - fz)) / 2
-let i_fold_ua = ifold * 1e6
-let isink = @m.xamp.xota.xmnsl.msky130_fd_pr__nfet_g5v0d10v5[id]
-let fold_share_pct = 100 * f1 / isink
-print amp_offset_mv gm_offset_mv amp_out_v zero_out_v iota_ua sink_margin_mv i_fold_ua fold_share_pct
+print amp_offset_mv gm_offset_mv amp_out_v zero_out_v iota_ua
 
 let bad = (abs(amp_offset_mv) ge 10) + (abs(gm_offset_mv) ge 10)
 let bad = bad + (amp_out_v lt 0.3) + (amp_out_v gt 1.5) + (zero_out_v lt 0.3) + (zero_out_v gt 1.5)
@@ -110,9 +84,6 @@ let gain_db = (gain_amp_db + gain_zero_db - abs(gain_amp_db - gain_zero_db)) / 2
 let gm_us = abs(i(vsense)[0] / (v(xgm.inp)[0] - v(xgm.inn)[0])) * 1e6
 
 let iota_ua        = op1.iota_ua
-let sink_margin_mv = op1.sink_margin_mv
-let i_fold_ua      = op1.i_fold_ua
-let fold_share_pct = op1.fold_share_pct
 let amp_out_v      = op1.amp_out_v
 let zero_out_v     = op1.zero_out_v
 * an operating point out of range fails the row with -999; the gains of the
@@ -121,6 +92,6 @@ if op1.bad > 0
   echo "operating point out of range: |V(A) - V(B)| is 10 mV or more, or an output is outside 0.3 to 1.5 V"
   let gain_db = -999
 end
-print gain_db gain_amp_db gain_zero_db gm_us iota_ua sink_margin_mv i_fold_ua fold_share_pct amp_out_v zero_out_v
+print gain_db gain_amp_db gain_zero_db gm_us iota_ua amp_out_v zero_out_v
 .endc
 .end

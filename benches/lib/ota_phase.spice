@@ -32,7 +32,7 @@ xota    vota vss inp inn out nbota cowbird_ota
 xaz     out inn ng a b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vss cowbird_az_switch
 
 * start-up
-xstart  vdda vss vbg a pg ng vss alive cowbird_startup
+xstart  vdda vss vbg a b pg ng vss vss vdda alive cowbird_startup
 
 * bench-only DC paths, noiseless
 rinn    inn b {rinn} noisy=0

@@ -33,7 +33,7 @@ def tran_plot(run):
     inside = (wave["time"] >= start) & (wave["time"] <= end)
     window.plot(time[inside], 1e3 * (vref[inside] - vref[inside].mean()), lw=0.8)
     window.set(xlabel="time (us)", ylabel="VREF - mean (mV)", title="measured period")
-    figure.suptitle("Whole macro at tt, schematic (tran bench)", fontsize=9)
+    figure.suptitle("Whole macro at tt, core drawn and extracted (tran bench)", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(HERE, "tran_tt.png"), dpi=80)
 
@@ -44,7 +44,7 @@ def tc_plot(run):
         values = [vref_average(os.path.join(run, "spec", "tc", corner, f"temp_{t}", "tran.txt"), 3, vdda)
                   for t in TEMPERATURES]
         axis.plot(TEMPERATURES, values, marker="o", label=corner)
-    axis.set(xlabel="temperature (C)", ylabel="VREF (V)", title="VREF, schematic (tc bench)")
+    axis.set(xlabel="temperature (C)", ylabel="VREF (V)", title="VREF, core extracted (tc bench)")
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(os.path.join(HERE, "vref_temperature.png"), dpi=80)

@@ -62,6 +62,11 @@ cell.add("pfet_g5v0d10v5", "MSB", ["settle_out", "b", "settle_tail", "settle_tai
 cell.add("nfet_g5v0d10v5", "MSM", ["settle_mirror", "settle_mirror", "vss", "vss"], W=8, L=4, note="mirror load near the level of ng")
 cell.add("nfet_g5v0d10v5", "MSO", ["settle_out", "settle_mirror", "vss", "vss"], W=8, L=4)
 cell.add("nfet_g5v0d10v5", "MSS", ["settle_out", "wake", "ng", "vss"], W=1, L=0.5, note="output switch, open outside the wake zero")
+# Outside the wake the tail and output are clamped to VSS, because the
+# fixed-phase operating point did not converge with them floating and the
+# amplify-phase core sat 11 mV off balance.
+cell.add("nfet_g5v0d10v5", "MTC", ["settle_tail", "settle_b", "vss", "vss"], W=0.42, L=0.5, note="tail clamp, pair off")
+cell.add("nfet_g5v0d10v5", "MSC", ["settle_out", "settle_b", "vss", "vss"], W=0.42, L=0.5, note="output clamp")
 
 # vbg held at VSS in power-down, so the buffer, which wakes one cycle
 # earlier, can settle its first stage against a quiet input
