@@ -69,3 +69,19 @@ schematic.
   holds the step of the first periodic zero (1.0 to 1.6 mV at 125 C), and
   ripple read 2.36 mV at ff_hot. The tran bench now runs to 120 us and
   measures the third period.
+- To give the fixed-phase decks an operating point, the settling tail and
+  output were then clamped to VSS by settle_b. The tail clamp, a strong
+  NMOS, pulled the tail from 1.7 V to VSS at the first amplify edge, just
+  as S3 and S4 closed; the pair's gate charge kicked A and B, the amplifier
+  stepped ng by -150 mV, the core fell back into its start-up, alive
+  dropped, the sequencer restarted the wake, and VREF peaked at 1.138 V
+  with wake-up at 26.2 us (tran, tt, 27 C, 3.3 V and 3.0 V, core
+  extracted). Four long clamp devices in series (about 1 uA) still kicked
+  the first amplify and VREF peaked at 1.115 V; without the tail clamp the
+  fixed-phase operating point failed its check at 27 C and -40 C. The
+  tail clamp now closes with the wake gap, through a local inverter of
+  wake, when S1 and S4 are open, so the kick reaches neither C_os nor ng:
+  peak 1.055 V and wake-up 16.1 us at tt, 27 C, 3.0 V; 1.060 V and 13.4 us
+  at ff, 3.6 V, -40 C; 1.049 V and 18.4 us at ss, 3.0 V, 125 C (tran,
+  core extracted). The output clamp stays on settle_b, a cycle after the
+  output switch opens.

@@ -64,9 +64,15 @@ cell.add("nfet_g5v0d10v5", "MSO", ["settle_out", "settle_mirror", "vss", "vss"],
 cell.add("nfet_g5v0d10v5", "MSS", ["settle_out", "wake", "ng", "vss"], W=1, L=0.5, note="output switch, open outside the wake zero")
 # Outside the wake the tail and output are clamped to VSS, because the
 # fixed-phase operating point did not converge with them floating and the
-# amplify-phase core sat 11 mV off balance.
-cell.add("nfet_g5v0d10v5", "MTC", ["settle_tail", "settle_b", "vss", "vss"], W=0.42, L=0.5, note="tail clamp, pair off")
-cell.add("nfet_g5v0d10v5", "MSC", ["settle_out", "settle_b", "vss", "vss"], W=0.42, L=0.5, note="output clamp")
+# amplify-phase core sat 11 mV off balance. The tail clamp closes with the
+# wake gap, when S1 and S4 are already open: the pair's gate charge, which
+# it kicks into A and B as it turns off, then reaches neither C_os nor ng.
+# Clamped at the first amplify edge instead, it kicked ng by 150 mV and
+# the core fell back into its start-up.
+cell.add("pfet_g5v0d10v5", "MWP", ["tail_off", "wake", "vdda", "vdda"], W=0.42, L=0.5, note="wake inverter, no static current")
+cell.add("nfet_g5v0d10v5", "MWN", ["tail_off", "wake", "vss", "vss"], W=0.42, L=0.5)
+cell.add("nfet_g5v0d10v5", "MTC", ["settle_tail", "tail_off", "vss", "vss"], W=0.42, L=0.5, note="tail clamp, takes the 3.2 uA tail for the wake gap")
+cell.add("nfet_g5v0d10v5", "MSC", ["settle_out", "settle_b", "vss", "vss"], W=0.42, L=0.5, note="output clamp, a cycle after MSS opens")
 
 # vbg held at VSS in power-down, so the buffer, which wakes one cycle
 # earlier, can settle its first stage against a quiet input
@@ -82,5 +88,6 @@ cell.wire("inject", 2)
 cell.wire("settle_tail", 3)
 cell.wire("settle_mirror", 2)
 cell.wire("settle_out", 2)
+cell.wire("tail_off", 2)
 
 cell.write(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
