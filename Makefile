@@ -94,7 +94,8 @@ signoff: setup all
 crossings: setup all
 	benches/crossings/run.sh 4
 
-# the tran bench at ten times tighter tolerances, at ss_cold and ff_hot
+# the tran bench at ten times tighter vntol and chgtol and a hundred times
+# tighter reltol than sign-off, at ss_cold and ff_hot
 tolerances: setup all
 	signoff sim benches/tolerances/tight.toml tran --corner ss_cold --at temp=-40 --at vdd=3.0 --samples 0 \
 	    --out $(BUILD)/tolerances/ss_cold

@@ -329,3 +329,57 @@ what was done.
      - low
      - The supply guard must force them low too.
      - Pending with the supply guard.
+
+5 Residual offset budget
+------------------------
+
+Finding 4 asks for the terms of the offset left after zeroing, each with a
+figure. The limit is 0.3 mV (row az_offset, magnitude at A). The terms
+below come from the runs named beside them, all with the core's four drawn
+cells extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Term
+     - How it arises
+     - Figure
+   * - Finite gain
+     - The amplifier's output moves from its zeroing level to the level of
+       ng when S4 closes; the input carries that step divided by the gain.
+     - tran prints out_minus_ng_mv: -59 mV (ss, 3.0 V, -40 C), -119 mV
+       (tt, 3.0 V, 27 C), -117 mV (ff, 3.6 V, -40 C) and -184 mV (ss,
+       3.0 V, 125 C). At the lowest gain over 16 seeds at 125 C (79.8 dB,
+       review case R4) that is 19 uV; at the locked floor of 66 dB it
+       would be 92 uV.
+   * - S1 charge
+     - Opening S1 leaves part of its channel charge on inn, against its
+       half-size dummy.
+     - Project row s1_step of the switch cell alone
+       (``signoff sim signoff/cowbird_az_switch.toml az_switch_step``):
+       0.102 mV at tt, 0.078 mV at ss_cold, 0.126 mV at ff_hot, with the
+       amplifier's input pair on inn.
+   * - Droop
+     - Junction leakage of the switches on inn over one amplify phase of
+       27 us.
+     - Estimated at 0.03 mV at 125 C in the switch cell's configuration;
+       it shows in the transient figure below.
+   * - Together, as a transient sees them
+     - The tran bench takes the mean of V(A) - V(B) over the third
+       period, which holds all three terms above.
+     - tran.az_offset_mv: 0.055 mV (ss, 3.0 V, -40 C), 0.062 mV (tt,
+       3.0 V, 27 C), 0.067 mV (ff, 3.6 V, -40 C), 0.019 mV (ss, 3.0 V,
+       125 C), single runs with no mismatch at commit 1ab8f27. The row
+       takes 16 seeds at each corner in CI.
+   * - Sampled kT/C
+     - Opening S1 freezes the thermal noise of the amplifier's feedback
+       on C_os (5.9 pF); a transient does not show it.
+     - sqrt(kT/C) at 125 C: 30.5 uV rms, 92 uV at 3 sigma; 26.5 uV rms
+       at 27 C. An estimate, for the datasheet.
+
+The sum of the transient figure and the 3-sigma sampled noise is 0.16 mV
+at the worst point, about half of the limit. Added linearly, the separate
+terms give at most 0.019 + 0.126 + 0.03 + 0.092 = 0.27 mV, which still
+meets the limit; they do not add so in the transient, because the dummy
+and the loop take back part of the S1 charge.
