@@ -61,9 +61,10 @@ The table follows the numbering of the review.
        droop, and sampled kT/C is invisible to a transient.
      - medium
      - Gain well above 66 dB at both output levels, C_os of 5.9 pF.
-     - ota.gain_db in CI (107 dB at tt, 85 dB at ff_hot).
-       tran.az_offset_mv with 16 seeds at each corner in CI. The kT/C
-       statement belongs in the datasheet, which is pending.
+     - ota.gain_db in CI; tran.az_offset_mv with 16 seeds at each corner
+       in CI. The budget of the four terms, with figures, is section 5.
+       The kT/C estimate is stated there and goes into the datasheet,
+       which is pending.
    * - 5
      - Coarse tap units and a linear sum of errors overrun the 3 % band.
      - medium
@@ -86,8 +87,11 @@ The table follows the numbering of the review.
      - Default tolerances are coarser than the offset limit and the switch
        charges.
      - medium
-     - reltol 1e-4, vntol 1e-8, chgtol 1e-18 in [spice] options.
-     - The run at ten times tighter tolerances is pending.
+     - vntol 1e-8 and chgtol 1e-18 in [spice] options; reltol 1e-4 at
+       first, now 1e-3.
+     - ``make tolerances``: the tran bench at ss_cold and ff_hot at
+       reltol 1e-5, vntol 1e-9 and chgtol 1e-19, against 1e-4 and 1e-3
+       (section 6).
    * - 8
      - Without power-on knowledge the sequencer starts unknown, and READY
        can be high during a slow VDDA ramp.
@@ -383,3 +387,53 @@ at the worst point, about half of the limit. Added linearly, the separate
 terms give at most 0.019 + 0.126 + 0.03 + 0.092 = 0.27 mV, which still
 meets the limit; they do not add so in the transient, because the dummy
 and the loop take back part of the S1 charge.
+
+6 Simulator tolerances
+----------------------
+
+Finding 7 asks whether the figures depend on the simulator's tolerances.
+The tran bench was run at ss_cold (-40 C, 3.0 V) and ff_hot (125 C,
+3.6 V) at three settings, with the core extracted, at commit 1ab8f27:
+reltol 1e-3 with vntol 1e-8 and chgtol 1e-18 (as signed off now), reltol
+1e-4 with the same (as signed off before), and reltol 1e-5 with vntol 1e-9
+and chgtol 1e-19 (``make tolerances``). The table gives each figure at the
+three settings in that order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+   * - VREF (V)
+     - 1.0458, 1.0458, 1.0458
+     - 1.0466, 1.0466, 1.0466
+   * - Ripple (mV)
+     - 0.5907, 0.5894, 0.5900
+     - 1.7007, 1.7004, 1.6994
+   * - Wake-up (us)
+     - 16.371, 16.371, 16.371
+     - 14.191, 14.191, 14.192
+   * - VREF peak (V)
+     - 1.0488, 1.0488, 1.0488
+     - 1.0521, 1.0521, 1.0521
+   * - Offset after zeroing (mV)
+     - 0.05456, 0.05463, 0.05463
+     - 0.02711, 0.02713, 0.02712
+   * - V(out) - V(ng) before S4 (mV)
+     - -59.26, -59.37, -59.18
+     - -198.40, -198.36, -198.28
+   * - S2 to S3 gap (ns)
+     - 3.873, 3.872, 3.872
+     - 3.805, 3.805, 3.805
+   * - Supply current (uA)
+     - 34.003, 34.003, 34.003
+     - 40.032, 40.032, 40.032
+
+Every figure moves by less than 0.4 % of its own value, and by less than
+0.1 % of its limit. The tolerance that matters for the offset and the
+switch charges is the absolute one, which stays tight. The transient at
+reltol 1e-3 took 1.7 min against 3.2 min at 1e-4 and 9.8 min at 1e-5 on
+one thread of a loaded machine, so sign-off now runs at 1e-3. The .op and
+.ac benches (ota, stab, psrr, noise) gave the same figures to five digits
+at 1e-3 and 1e-4 at tt.

@@ -1,0 +1,234 @@
+Corners at the crossings of the ranges
+======================================
+
+The locked rows hold at tt, ss_cold and ff_hot, with the transient rows at
+-40, 27 and 125 C and 3.0 and 3.6 V of each. The run below adds the
+crossings that those corners leave out: slow process with hot and low
+supply, fast process with hot and low supply, fast and cold, the skewed
+processes, passives against transistors and the logic supply against the
+analog supply. Each block's shortest bench (ota, buffer, stab, seq_cosim,
+pd and the whole-macro tran) runs once at each corner.
+
+The figures come from ``make crossings`` (benches/crossings/run.sh with
+benches/crossings/crossings.toml) at commit 1ab8f27, with the core's four
+drawn cells extracted and the other cells from their schematics, at reltol
+1e-4. Every locked row met its limit at every corner where it applies. The
+supply current row is stated at typical only; at ss with low R and C it is
+42.6 uA, because the core's current scales as 1/R.
+
+1 Corners
+---------
+
+The corners are defined as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - R and C
+     - Temperature
+     - VDDA
+     - VDDL
+   * - ss_hot_low
+     - ss
+     - typical
+     - 125 C
+     - 3.0 V
+     - 1.62 V
+   * - ff_hot_low
+     - ff
+     - typical
+     - 125 C
+     - 3.0 V
+     - 1.62 V
+   * - ff_cold
+     - ff
+     - typical
+     - -40 C
+     - 3.6 V
+     - 1.62 V
+   * - sf
+     - sf
+     - typical
+     - 27 C
+     - 3.3 V
+     - 1.8 V
+   * - fs
+     - fs
+     - typical
+     - 27 C
+     - 3.3 V
+     - 1.8 V
+   * - ss_rc_low
+     - ss
+     - low
+     - 27 C
+     - 3.3 V
+     - 1.8 V
+   * - ff_rc_high
+     - ff
+     - high
+     - 27 C
+     - 3.3 V
+     - 1.8 V
+   * - vddl_low_vdda_high
+     - tt
+     - typical
+     - 27 C
+     - 3.6 V
+     - 1.62 V
+   * - vddl_high_vdda_low
+     - tt
+     - typical
+     - 27 C
+     - 3.0 V
+     - 1.98 V
+
+2 Results
+---------
+
+The table gives the figures against the locked limits. The smallest S2 to
+S3 and S3 to S2 gaps of the tran bench were equal to within 2 ps, so one
+column holds both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VREF (V)
+     - Wake-up (us)
+     - VREF peak (V)
+     - Ripple (mV)
+     - READY lead (us)
+     - Gap (ns)
+     - Supply (uA)
+     - Offset (mV)
+     - PD current (uA)
+     - OTA gain (dB)
+     - Loop, zero, buffer PM (deg)
+   * - Limit
+     - 1.0185 to 1.0815
+     - 20
+     - 1.0815
+     - 2
+     - 0
+     - at least 1
+     - 40 at tt
+     - 0.3
+     - 1
+     - at least 66
+     - at least 45
+   * - ss_hot_low
+     - 1.0478
+     - 17.38
+     - 1.0484
+     - 1.37
+     - 0
+     - 5.71
+     - 33.7
+     - 0.021
+     - 0.117
+     - 106.7
+     - 68.8, 93.5, 65.7
+   * - ff_hot_low
+     - 1.0466
+     - 16.29
+     - 1.0471
+     - 1.26
+     - 0
+     - 4.72
+     - 34.1
+     - 0.024
+     - 0.238
+     - 99.5
+     - 68.4, 90.6, 66.6
+   * - ff_cold
+     - 1.0443
+     - 13.67
+     - 1.0525
+     - 0.73
+     - 0
+     - 2.70
+     - 39.4
+     - 0.059
+     - 0.015
+     - 109.4
+     - 56.6, 91.7, 66.4
+   * - sf
+     - 1.0474
+     - 15.16
+     - 1.0534
+     - 0.48
+     - 0
+     - 3.81
+     - 36.9
+     - 0.058
+     - 0.038
+     - 109.9
+     - 62.0, 92.0, 67.6
+   * - fs
+     - 1.0499
+     - 15.05
+     - 1.0553
+     - 0.32
+     - 0
+     - 3.73
+     - 37.0
+     - 0.068
+     - 0.019
+     - 111.2
+     - 62.8, 93.7, 67.2
+   * - ss_rc_low
+     - 1.0496
+     - 14.99
+     - 1.0629
+     - 0.48
+     - 0
+     - 3.92
+     - 42.6
+     - 0.075
+     - 0.018
+     - 111.8
+     - 59.1, 93.8, 57.4
+   * - ff_rc_high
+     - 1.0491
+     - 14.83
+     - 1.0506
+     - 0.41
+     - 0
+     - 3.31
+     - 33.0
+     - 0.053
+     - 0.024
+     - 109.5
+     - 65.2, 92.3, 74.8
+   * - vddl_low_vdda_high
+     - 1.0493
+     - 15.09
+     - 1.0550
+     - 0.24
+     - 0
+     - 3.60
+     - 37.2
+     - 0.063
+     - 0.018
+     - 110.4
+     - 62.1, 92.1, 67.3
+   * - vddl_high_vdda_low
+     - 1.0493
+     - 16.13
+     - 1.0549
+     - 0.23
+     - 0
+     - 4.17
+     - 36.7
+     - 0.062
+     - 0.018
+     - 110.6
+     - 62.6, 94.1, 67.5
+
+The buffer kept at least 0.87 V of headroom (vddl_high_vdda_low) and the
+sequencer co-simulation gave handovers of 4.5 ns or more at half the
+supply. The slowest wake-up, 17.4 us at ss, 3.0 V, 125 C, leaves 2.6 us
+to the limit.
