@@ -14,6 +14,7 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Exits non-zero if any run fails.
 """
 
 import argparse
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -87,7 +88,26 @@ def point_deck(header, netlist, body, name, value):
     return [f"* point {name}={value:g}"] + header + [f".include {netlist}"] + body
 
 
-def run(deck, points, env):
+def run_point(header, netlist, body, folder, name, value):
+    """One point in its own folder; returns a failure line or None."""
+    where = os.path.join(folder, f"{name}_{value:g}")
+    os.makedirs(where, exist_ok=True)
+    text = point_deck(header, netlist, body, name, value)
+    with open(os.path.join(where, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    with open(os.path.join(where, "run.sp"), "w") as handle:
+        handle.write("\n".join(text) + "\n")
+    with open(os.path.join(where, "run.log"), "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    with open(os.path.join(where, "run.log")) as log:
+        bad = [line.strip() for line in log if FAILURE.match(line)]
+    if status != 0 or bad:
+        return f"{name}={value:g}: exit {status}" + (f", {bad[0]}" if bad else "")
+    return None
+
+
+def run(deck, points, env, jobs=1):
     header_path = env.get("SIGNOFF_HEADER")
     netlist = env.get("SIGNOFF_NETLIST")
     folder = env.get("SIGNOFF_DIR")
@@ -99,33 +119,24 @@ def run(deck, points, env):
     except OSError as error:
         raise PointError(f"cannot read {header_path}: {error.strerror}") from None
     body = inline(deck)
-    failed = []
     for name, value in points:
-        where = os.path.join(folder, f"{name}_{value:g}")
-        os.makedirs(where, exist_ok=True)
-        text = point_deck(header, netlist, body, name, value)
-        with open(os.path.join(where, ".spiceinit"), "w") as handle:
-            handle.write(SPICEINIT)
-        with open(os.path.join(where, "run.sp"), "w") as handle:
-            handle.write("\n".join(text) + "\n")
-        with open(os.path.join(where, "run.log"), "w") as log:
-            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, stdout=log,
-                                    stderr=subprocess.STDOUT).returncode
-        with open(os.path.join(where, "run.log")) as log:
-            bad = [line.strip() for line in log if FAILURE.match(line)]
-        if status != 0 or bad:
-            failed.append(f"{name}={value:g}: exit {status}" + (f", {bad[0]}" if bad else ""))
-    return failed
+        point_deck(header, netlist, body, name, value)
+
+    # the decks are checked above, so a run can only fail in ngspice
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        results = list(pool.map(lambda point: run_point(header, netlist, body, folder, *point), points))
+    return [line for line in results if line]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
     parser.add_argument("point", nargs="+", help="NAME=VALUE, one ngspice run each")
+    parser.add_argument("--jobs", type=int, default=1, help="points run at once, one thread each")
     args = parser.parse_args(argv)
     try:
         points = [parse_point(text) for text in args.point]
-        failed = run(args.deck, points, os.environ)
+        failed = run(args.deck, points, os.environ, args.jobs)
     except PointError as error:
         print(f"error: points: {error}")
         return 1
