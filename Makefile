@@ -105,6 +105,7 @@ tolerances: setup all
 # the tran bench with 200 fixed seeds at tt, then one block's mismatch at a time
 mismatch: setup all
 	benches/mismatch/run.sh 4
+	benches/mismatch/shares.sh 100 2
 
 # ----------------------------------------------------------------------------
 # Sequencer
