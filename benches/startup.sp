@@ -38,8 +38,9 @@ let top    = v(xdut.xcore.top)
 let s2     = v(xdut.s2)
 let s3     = v(xdut.s3)
 let ready  = v(ready)
+let ng     = v(xdut.xcore.ng)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt vref idd offset s4 pd outng vbg top s2 s3 ready
+wrdata startup.txt vref idd offset s4 pd outng vbg top s2 s3 ready ng
 .endc
 .end

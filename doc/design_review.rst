@@ -46,8 +46,11 @@ The table follows the numbering of the review.
      - ``make ngstep``: 2.40 V/V from ng to the tap, C_hold 8.30 pF,
        0.29 mV/fC at tt. tran prints V(out) - V(ng) before S4 closes
        (-186 mV at tt; the output node is about 9 fF, estimated from a
-       scratch run, so this is about 1.7 fC). tran.ripple_mv at every corner in CI. The ng step at each
-       S4 edge is not printed yet.
+       scratch run, so this is about 1.7 fC). tran.ripple_mv at every corner in CI. tran prints
+       ng_step_mv, the largest step on ng across the closings of S4
+       after the wake: 0.08 mV at tt, 3.0 V, 27 C, 0.25 mV at ss, 3.0 V,
+       125 C and -0.49 mV at ff, 3.6 V, -40 C (core extracted, commit
+       1ab8f27, post script run on those waveforms).
    * - 3
      - The gate line of a large mirror makes a pole near the loop
        crossover and costs phase margin or wake-up time.

@@ -125,6 +125,22 @@ def test_tran_figures_of_synthetic_case(tmp_path):
     assert found["period_us"] == pytest.approx(32.0, abs=0.01)
 
 
+@pytest.mark.parametrize("steps, largest", [((2e-3, -5e-3, 3e-3), -5.0), ((-2e-3, 5e-3, -3e-3), 5.0),
+                                             ((4e-3, 1e-3, -1e-3), 4.0), ((-1e-3, 1e-3, -4e-3), -4.0)])
+def test_ng_step_takes_largest_with_sign(tmp_path, steps, largest):
+    path = tmp_path / "tran.txt"
+    make_tran_case.write(path, ng_steps=steps)
+    assert tran.figures(path, 3, 3.3, 1.8)["ng_step_mv"] == pytest.approx(largest, abs=1e-6)
+
+
+def test_ng_step_skips_the_closing_after_the_wake():
+    time = np.linspace(0, 10e-6, 1001)
+    s4 = np.where(time > 2e-6, 3.3, 0.0)
+    ng = np.where(time > 2e-6, 0.7, 0.6)
+    with pytest.raises(MeasureError):
+        tran.ng_step(time, ng, s4, 1.65)
+
+
 # A gate edge of EDGE crosses GATE_LEVEL at level/VDDA of the way up and
 # (1 - level/VDDA) of the way down, so each gap reads this much short.
 GAP_SHORTFALL = make_tran_case.EDGE * (1 - 2 * tran.GATE_LEVEL / make_tran_case.VDDA)

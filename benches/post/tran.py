@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waveform import MeasureError, average, crossings, gated_mean, peak_to_peak, period, read_wrdata, settling
 
-VECTORS = ["vref", "idd", "offset", "s4", "pd", "outng", "vbg", "top", "s2", "s3", "ready"]
+VECTORS = ["vref", "idd", "offset", "s4", "pd", "outng", "vbg", "top", "s2", "s3", "ready", "ng"]
 
 # An S2 or S3 switch conducts once its gate is a threshold above its channel,
 # which sits at VBE (0.5 V or more), so a gate below 1.0 V is off at every
@@ -23,6 +23,10 @@ GATE_LEVEL = 1.0
 # A handover is a fall and a rise within this time of each other; phases
 # that a gap state parts lie a whole clock period apart.
 HANDOVER_SPAN = 200e-9
+# The step that S4 puts on ng is read from just before the switch closes to
+# a short time after, before the loop has moved ng.
+STEP_BEFORE = 20e-9
+STEP_AFTER = 100e-9
 
 
 def vref_average(path, period_number, vdda):
@@ -47,6 +51,17 @@ def handover_gap(time, opening, closing, level, start):
     if not gaps:
         raise MeasureError("no handover between the two switches after PD release")
     return min(gaps)
+
+
+def ng_step(time, ng, s4, level):
+    """The step on ng across each closing of S4 after the first, the one of
+    largest size, with its sign."""
+    closings = crossings(time, s4, level, rising=True)[1:]
+    closings = closings[closings + STEP_AFTER <= time[-1]]
+    if len(closings) == 0:
+        raise MeasureError("S4 closes at most once, so no reconnection step is seen")
+    steps = np.interp(closings + STEP_AFTER, time, ng) - np.interp(closings - STEP_BEFORE, time, ng)
+    return float(steps[np.argmax(np.abs(steps))])
 
 
 def figures(path, period_number, vdda, vddl):
@@ -80,6 +95,8 @@ def figures(path, period_number, vdda, vddl):
         "idd_ua": -1e6 * average(time, wave["idd"], start, end),
         "az_offset_mv": 1e3 * abs(gated_mean(time, wave["offset"], wave["s4"], vdda / 2, start, end)),
         "out_minus_ng_mv": 1e3 * float(np.interp(before_s4, time, wave["outng"])),
+        # S4 closings after the one that ends the wake
+        "ng_step_mv": 1e3 * ng_step(time, wave["ng"], wave["s4"], vdda / 2),
         "tap_ratio": average(time, wave["vbg"], start, end) / average(time, wave["top"], start, end),
         "period_us": 1e6 * (end - start),
     }

@@ -29,13 +29,14 @@ def _gate(time, intervals, high):
 
 
 def waveforms(final=FINAL, vdda=VDDA, gaps_23=(4e-9, 3e-9, 5e-9), gaps_32=(5e-9, 6e-9, 7e-9),
-              ready_at=READY_AT, bump=0.0):
+              ready_at=READY_AT, bump=0.0, ng_steps=(2e-3, -5e-3, 3e-3)):
     """Four auto-zero periods from 10 us; S3 is on in amplify, S2 in zero.
     gaps_23: for the amplify phases that follow a zero (the second to the
     fourth), the time from the S2 fall to the S3 rise; gaps_32: for the zero
     phases inside the run (the first to the third), from the S3 fall to the
     S2 rise. A negative gap is an overlap. bump adds a Gaussian overshoot of
-    that height 8 us after release."""
+    that height 8 us after release. ng_steps are the steps on ng at the
+    second to the fourth closing of S4."""
     starts = [10e-6 + index * PERIOD for index in range(4)]
     delays_23 = [0.0, *gaps_23]
     delays_32 = [*gaps_32, 0.0]
@@ -59,8 +60,11 @@ def waveforms(final=FINAL, vdda=VDDA, gaps_23=(4e-9, 3e-9, 5e-9), gaps_32=(5e-9,
     s2 = _gate(time, s2_on, vdda)
     s3 = _gate(time, s3_on, vdda)
     ready = np.where(time < ready_at, 0.0, VDDL)
+    ng = np.full_like(time, 0.65)
+    for index, step in enumerate(ng_steps):
+        ng = ng + np.where(time >= starts[index + 1], step, 0.0)
     return time, {"vref": vref, "idd": idd, "offset": offset, "s4": s4, "pd": pd,
-                  "outng": outng, "vbg": vbg, "top": top, "s2": s2, "s3": s3, "ready": ready}
+                  "outng": outng, "vbg": vbg, "top": top, "s2": s2, "s3": s3, "ready": ready, "ng": ng}
 
 
 def write(path, final=FINAL, vdda=VDDA, **changes):
