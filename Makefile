@@ -102,10 +102,13 @@ tolerances: setup all
 	signoff sim benches/tolerances/tight.toml tran --corner ff_hot --at temp=125 --at vdd=3.6 --samples 0 \
 	    --out $(BUILD)/tolerances/ff_hot
 
-# the tran bench with 200 fixed seeds at tt, then one block's mismatch at a time
+# the tran bench with 200 fixed seeds at tt, one block's mismatch at a time,
+# and the wake-up peak over 16 seeds at ff, 3.6 V, -40 C
 mismatch: setup all
 	benches/mismatch/run.sh 4
 	benches/mismatch/shares.sh 100 2
+	signoff sim signoff/bandgap.toml tran --corner ff_hot --at temp=-40 --at vdd=3.6 --samples 16 -j 4 \
+	    --out $(BUILD)/mismatch/wake_ff_cold
 
 # ----------------------------------------------------------------------------
 # Sequencer

@@ -102,3 +102,17 @@ The mirror that copies the core current into the output leg carries most
 of the spread, because VREF scales one to one with the ratio of its output
 leg to the diode legs. Its 3-sigma band of about 11 mV uses a third of the
 3 % band, so its devices were kept at their present size.
+
+3 Wake-up peak at fast and cold
+-------------------------------
+
+The start-up's injector and settling loop meet hardest at ff, 3.6 V,
+-40 C, where the core starts fastest. ``make mismatch`` also runs the tran
+bench there with 16 seeds. With the start-up that latches the first alive
+of each wake (doc/failures/wake_sequence.rst), the peak of VREF after PD
+release is 1.0485 to 1.0688 V against the 1.0815 V of the project's
+wake_peak row, and wake-up takes 13.3 to 16.5 us. Before that change two
+of the same 16 seeds peaked at 1.167 and 1.184 V. The 200-seed run of
+section 1 was made before the change, which acts only during the wake, so
+its VREF, offset and supply figures stand; its wake-up and peak figures
+are those of the earlier start-up.

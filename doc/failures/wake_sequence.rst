@@ -85,3 +85,15 @@ schematic.
   at ff, 3.6 V, -40 C; 1.049 V and 18.4 us at ss, 3.0 V, 125 C (tran,
   core extracted). The output clamp stays on settle_b, a cycle after the
   output switch opens.
+- With mismatch, 2 of 16 seeds at ff, 3.6 V, -40 C peaked at 1.167 and
+  1.184 V (tran, core extracted). The injector took vbg to 1.26 to 1.37 V
+  before alive rose, the settling loop then pulled ng down until alive
+  fell, the injector ran a second time, and the buffer, awake by then,
+  followed the second overshoot. The start-up now latches the first alive
+  of each wake and then leaves only a quarter-strength injector, enough to
+  leave the dead band but not to fight the settling loop: 16 seeds peak at
+  1.0485 to 1.0688 V. A latch set by alive alone was set while VDDA still
+  ramped, when alive reads high with the core off, and the real start at
+  -40 C then came too late for the startup bench's third period; the set
+  now needs vbg above a native threshold too, and the latch is cleared
+  outside the wake by settle_b.

@@ -41,9 +41,32 @@ cell.add("pfet_g5v0d10v5", "MAPD", ["alive", "pd", "alive_load", "vdda"], W=0.42
 # diode, so alive itself is held low, which is the injecting state.
 cell.add("nfet_g5v0d10v5", "MAPDN", ["alive", "pd", "vss", "vss"], W=0.42, L=1, note="alive low in power-down")
 
-# injector into ng
-cell.add("pfet_g5v0d10v5", "MJ", ["inject", "alive", "vdda", "vdda"], W=0.42, L=20, note="about 1.6 uA, ng rises 0.2 V/us")
+# Injector into ng. Once alive has risen in a wake, a fall of alive
+# must not start the full injector again: the settling loop then owns ng,
+# and a second injection overshot vbg to 1.19 V with the buffer awake (ff,
+# 3.6 V, -40 C, with mismatch). A quarter-strength injector stays, so a core
+# that falls into its dead band still starts.
+cell.add("pfet_g5v0d10v5", "MJ", ["inject_full", "alive", "vdda", "vdda"], W=0.42, L=20, note="about 1.6 uA, ng rises 0.2 V/us")
+cell.add("pfet_g5v0d10v5", "MJF", ["inject", "fired", "inject_full", "vdda"], W=0.42, L=1, note="off once alive has risen")
+weak = ["vdda", "weak_1", "weak_2", "weak_3", "inject"]
+for index in range(4):
+    cell.add("pfet_g5v0d10v5", f"MJW{index}", [weak[index + 1], "alive", weak[index], "vdda"], W=0.42, L=20,
+             note="four in series, about 0.4 uA" if index == 0 else "")
 cell.add("pfet_g5v0d10v5", "MJPD", ["ng", "pd", "inject", "vdda"], W=0.42, L=1, note="off in power-down")
+
+# Latch of the first alive in each wake, cleared outside the wake by
+# settle_b and so in power-down too; no static current. While VDDA ramps
+# alive reads high before the core runs, so the latch is set only with vbg
+# above a native threshold as well: set by alive alone, it left only the
+# weak injector for the real start, which then came too late at -40 C.
+# The pull-up of fired_b is the stronger, so the latch powers up clear.
+cell.add("pfet_g5v0d10v5", "MFP", ["fired", "fired_b", "vdda", "vdda"], W=0.42, L=4, note="weak, powers up low")
+cell.add("nfet_g5v0d10v5", "MFN", ["fired", "fired_b", "vss", "vss"], W=0.42, L=2)
+cell.add("pfet_g5v0d10v5", "MFBP", ["fired_b", "fired", "vdda", "vdda"], W=0.42, L=1, note="powers up high")
+cell.add("nfet_g5v0d10v5", "MFBN", ["fired_b", "fired", "vss", "vss"], W=0.42, L=2)
+cell.add("nfet_g5v0d10v5", "MFS", ["fired_b", "alive", "fired_set", "vss"], W=2, L=0.5, note="set by alive")
+cell.add("nfet_05v0_nvt", "MFV", ["fired_set", "vbg", "vss", "vss"], W=2, L=1, note="and by vbg of a running core")
+cell.add("nfet_g5v0d10v5", "MFR", ["fired", "settle_b", "vss", "vss"], W=1, L=0.5, note="cleared outside the wake")
 
 # Settling transconductor. Through the wake zero it drives ng from A - B
 # with the error amplifier's polarity, so the offset is stored on a core
@@ -85,6 +108,7 @@ cell.wire("tail", 3)
 cell.wire("cmp", 2)
 cell.wire("alive", 3)
 cell.wire("inject", 2)
+cell.wire("fired", 2)
 cell.wire("settle_tail", 3)
 cell.wire("settle_mirror", 2)
 cell.wire("settle_out", 2)
