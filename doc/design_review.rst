@@ -301,7 +301,7 @@ what was done.
        L = 4 um, because VREF lands about 1 % higher for each mV of pair
        offset.
      - wake_peak at the six points, and 16 seeds at ff, 3.6 V, -40 C
-       outside CI (section 5 of the README).
+       outside CI (the mismatch record, section 3).
    * - W4
      - On VDDA ramps with PD low, READY was high with VDDA at 1.3 V and
        VREF at 0, and VREF overshot to 1.19 to 1.31 V.
