@@ -110,9 +110,10 @@ The start-up's injector and settling loop meet hardest at ff, 3.6 V,
 -40 C, where the core starts fastest. ``make mismatch`` also runs the tran
 bench there with 16 seeds. With the start-up that latches the first alive
 of each wake (see the design note "Wake-up that missed its row hot and
-overshot"), the peak of VREF after PD
-release is 1.0485 to 1.0688 V against the 1.0815 V of the project's
-wake_peak row, and wake-up takes 13.3 to 16.5 us. Before that change two
+overshot"), the peak of VREF after PD release is 1.052 to 1.067 V against
+the 1.0815 V of the project's wake_peak row, and wake-up takes 13.3 to
+16.4 us (signoff sim of the tran bench at ff_hot, -40 C, 3.6 V, 16
+samples, core extracted). Before that change two
 of the same 16 seeds peaked at 1.167 and 1.184 V. The 200-seed run of
 section 1 was made before the change, which acts only during the wake, so
 its VREF, offset and supply figures stand; its wake-up and peak figures

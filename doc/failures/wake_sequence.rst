@@ -92,8 +92,10 @@ schematic.
   followed the second overshoot. The start-up now latches the first alive
   of each wake and then leaves only a quarter-strength injector, enough to
   leave the dead band but not to fight the settling loop: 16 seeds peak at
-  1.0485 to 1.0688 V. A latch set by alive alone was set while VDDA still
+  1.052 to 1.067 V. A latch set by alive alone was set while VDDA still
   ramped, when alive reads high with the core off, and the real start at
   -40 C then came too late for the startup bench's third period; the set
   now needs vbg above a native threshold too, and the latch is cleared
-  outside the wake by settle_b.
+  outside the wake by settle_b. Cleared by settle_b while alive could still
+  set it, the latch drew 40 uA in every amplify phase and the supply
+  current read 77 uA at tt (CI); the set path now also needs wake.

@@ -59,13 +59,17 @@ cell.add("pfet_g5v0d10v5", "MJPD", ["ng", "pd", "inject", "vdda"], W=0.42, L=1, 
 # alive reads high before the core runs, so the latch is set only with vbg
 # above a native threshold as well: set by alive alone, it left only the
 # weak injector for the real start, which then came too late at -40 C.
-# The pull-up of fired_b is the stronger, so the latch powers up clear.
+# The set path runs only in the wake zero, where settle_b does not clear:
+# set and clear together drew 40 uA through the latch in every amplify
+# phase. The pull-up of fired_b is the stronger, so the latch powers up
+# clear.
 cell.add("pfet_g5v0d10v5", "MFP", ["fired", "fired_b", "vdda", "vdda"], W=0.42, L=4, note="weak, powers up low")
 cell.add("nfet_g5v0d10v5", "MFN", ["fired", "fired_b", "vss", "vss"], W=0.42, L=2)
 cell.add("pfet_g5v0d10v5", "MFBP", ["fired_b", "fired", "vdda", "vdda"], W=0.42, L=1, note="powers up high")
 cell.add("nfet_g5v0d10v5", "MFBN", ["fired_b", "fired", "vss", "vss"], W=0.42, L=2)
-cell.add("nfet_g5v0d10v5", "MFS", ["fired_b", "alive", "fired_set", "vss"], W=2, L=0.5, note="set by alive")
-cell.add("nfet_05v0_nvt", "MFV", ["fired_set", "vbg", "vss", "vss"], W=2, L=1, note="and by vbg of a running core")
+cell.add("nfet_g5v0d10v5", "MFS", ["fired_b", "alive", "fired_wake", "vss"], W=2, L=0.5, note="set by alive")
+cell.add("nfet_g5v0d10v5", "MFW", ["fired_wake", "wake", "fired_set", "vss"], W=2, L=0.5, note="in the wake zero")
+cell.add("nfet_05v0_nvt", "MFV", ["fired_set", "vbg", "vss", "vss"], W=2, L=1, note="with vbg of a running core")
 cell.add("nfet_g5v0d10v5", "MFR", ["fired", "settle_b", "vss", "vss"], W=1, L=0.5, note="cleared outside the wake")
 
 # Settling transconductor. Through the wake zero it drives ng from A - B

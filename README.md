@@ -117,13 +117,16 @@ The macro has these ports.
 
 PD resets the sequencer at once, opens every switch, pulls pg to VDDA and
 ng, vbg and VREF to VSS. After PD falls, the sequencer releases the output
-buffer on the second clock edge and the core on the third, so the buffer's
-first stage has settled against a quiet input when vbg starts to rise. The
-core then zeroes while the start-up injects into ng, until alive has been
-high for four synchronised cycles. Through this wake zero a settling
+buffer on the second clock edge and the core on the third. The buffer
+takes its bias from the core, so it settles only once the core runs, and
+VREF dips about 0.1 V below ground on the way (listed in signoff/pending).
+The core then zeroes while the start-up injects into ng, until alive has
+been high for four synchronised cycles. Through this wake zero a settling
 transconductor in the start-up drives ng from A - B, so the offset is
-stored with the core within about 8 % of its current. After one gap with S2
-held, each period is 27 cycles of amplify, one gap with S3 held, 3 cycles
+stored with the core within about 8 % of its current. Once alive has risen
+in a wake, only a quarter-strength injector is left, so a dip of alive
+while the settling loop works cannot inject a second overshoot. After one
+gap with S2 held, each period is 27 cycles of amplify, one gap with S3 held, 3 cycles
 of zero and one gap with S2 held, so C_os always has one plate driven.
 READY rises eight cycles into the first amplify phase. If alive falls,
 READY drops and the wake sequence starts again.
