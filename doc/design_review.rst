@@ -173,9 +173,8 @@ tt, ss_cold and ff_hot, was run at the crossings of the specification's
 ranges and its netlists and waveforms were read. The table gives each case
 in the words of this project. Figures after the fix come from the tran
 bench at the wake row's six points of temperature and supply at each
-corner, with the core's four drawn cells extracted (runs tranD of
-``signoff sim signoff/bandgap.toml tran``), unless the entry names another
-run.
+corner, with the core's four drawn cells extracted, from CI's run at
+commit 92664c3, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +195,7 @@ run.
        through the wake zero, which ends four synchronised cycles after
        alive, so the offset is stored within about 8 % of the core's
        current. The settling amplify and zero are gone.
-     - Locked wake row at all six points of every corner: 13.2 to 18.2 us,
+     - Locked wake row at all six points of every corner: 13.4 to 18.3 us,
        the slowest at ss, 3.0 V, 125 C.
    * - R2
      - VREF overshot after PD release to 1.37 V at tt, 1.43 V at ss_cold
@@ -205,9 +204,12 @@ run.
      - high
      - The settling transconductor closes the start-up loop. The buffer
        holds its output stage on in power-down and wakes one cycle before
-       the core, while the start-up holds vbg at VSS.
+       the core, while the start-up holds vbg at VSS. Once alive has risen
+       in a wake only a quarter-strength injector is left, so it cannot
+       inject a second overshoot.
      - tran prints vref_peak_v; project row wake_peak, at most 1.0815 V, at
-       the six points: 1.047 to 1.056 V.
+       the six points: 1.048 to 1.061 V. Over 16 seeds at ff, 3.6 V, -40 C
+       (outside CI): 1.052 to 1.067 V.
    * - R3
      - No schematic carried an estimated wire load.
      - medium
@@ -257,7 +259,7 @@ run.
        and falls with alive. No count runs in the wake zero.
      - tran and startup print ready_lead_us; project rows ready_lead and
        startup_ready_lead, at most 0: READY follows VREF into its band by
-       4.3 us or more. The sequencer testbench checks READY against a slow
+       4.2 us or more in tran and 3.7 us or more in startup. The sequencer testbench checks READY against a slow
        ramp with alive toggling. The VDDA ramp cases are pending.
 
 4 Review of the wake-sequence change

@@ -52,48 +52,65 @@ sits outside the loop.
 
 The table gives each row of the specification at the three corners: tt
 (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high R and C) and ff_hot (ff,
-3.6 V, 125 C, low R and C). Every figure comes from the schematic, from
-`signoff run signoff/bandgap.toml` as CI runs it, and names its bench.
+3.6 V, 125 C, low R and C). Rows marked with points hold at -40, 27 and
+125 C, and the transient ones at 3.0 and 3.6 V too, at every corner; the
+table gives the range over those points. Every figure comes from CI's run
+of `signoff run signoff/bandgap.toml` at commit 92664c3, with the core's
+four drawn cells extracted (C only) and the other cells from their
+schematics, and names its bench.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |-----|-------|----|---------|--------|-------|
-| function_typ, VREF at tt | 1.0185 to 1.0815 V | 1.0492 | | | tran |
-| function, VREF | 1.0185 to 1.0815 V | 1.0492 | 1.0459 | 1.0463 | tran |
-| vref, VREF at -40, 27, 125 C | 1.0185 to 1.0815 V | 1.0448 to 1.0492 | 1.0459 to 1.0502 | 1.0440 to 1.0484 | tran |
-| vref_mismatch, 3 sigma of 16 seeds | 1.0185 to 1.0815 V | within 1.0323 to 1.0623 at the three corners | | | tran |
-| tc, box method | 80 ppm/C | 26.8 | 26.5 | 27.4 | tc |
-| line, 3.0 to 3.6 V | 3 mV | 0.043 | 0.027 | 0.069 | line |
-| iq | 40 uA | 36.4 | (34.1) | (38.3) | tran |
-| ipd | 1 uA | (0.011) | (0.001) | 0.23 | pd |
-| wake | 20 us | 11.4 | 11.2 | 10.4 | tran |
-| ripple | 2 mV | 0.38 | 0.29 | 1.37 | tran |
-| az_offset, 16 seeds | 0.3 mV | at most 0.073 at the three corners | | | tran |
-| ota_gain | 66 dB | 107.3 | 106.3 | 85.2 | ota |
-| loop_pm | 45 deg | 66.2 | 66.2 | 66.1 | stab |
-| zero_pm | 45 deg | 94.7 | 98.0 | 85.1 | stab |
-| buffer_pm | 45 deg | 67.2 | 72.2 | 55.7 | stab |
-| startup, VREF after a VDDA ramp | 1.0185 to 1.0815 V | 1.0492 | 1.0459 | 1.0463 | startup |
-| psrr at 1 MHz (stretch) | 30 dB | 29.3 | 28.9 | 29.5 | psrr |
-| noise at 10 kHz, estimate (stretch) | 1 uV/rtHz | 2.06 | 1.77 | 2.47 | noise |
+| function_typ, VREF at tt | 1.0185 to 1.0815 V | 1.0493 | | | tran |
+| function, VREF | 1.0185 to 1.0815 V | 1.0493 | 1.0458 | 1.0466 | tran |
+| vref, at the points | 1.0185 to 1.0815 V | 1.0448 to 1.0493 | 1.0458 to 1.0502 | 1.0440 to 1.0485 | tran |
+| vref_mismatch, 3 sigma of 16 seeds | 1.0185 to 1.0815 V | 1.0372 to 1.0592 | 1.0319 to 1.0576 | 1.0348 to 1.0562 | tran |
+| tc, box method | 80 ppm/C | 27.1 | 26.7 | 27.7 | tc |
+| line, 3.0 to 3.6 V | 3 mV | 0.015 | 0.010 | 0.019 | line |
+| iq | 40 uA | 36.95 | (34.0) | (40.0) | tran |
+| ipd | 1 uA | (0.018) | (0.013) | 0.250 | pd |
+| wake, at the points | 20 us | 13.7 to 16.3 | 14.3 to 18.3 | 13.4 to 14.9 | tran |
+| ripple, at the points | 2 mV | 0.24 to 1.28 | 0.24 to 1.06 | 0.26 to 1.69 | tran |
+| az_offset, 16 seeds | 0.3 mV | 0.061 to 0.068 | 0.052 to 0.059 | 0.024 to 0.034 | tran |
+| ota_gain, at the points | 66 dB | 103.9 to 110.7 | 106.1 to 110.6 | 100.6 to 110.5 | ota |
+| loop_pm, at the points | 45 deg | 57.3 to 68.5 | 61.3 to 71.5 | 52.7 to 64.7 | stab |
+| zero_pm, at the points | 45 deg | 91.4 to 93.2 | 93.5 to 95.6 | 89.0 to 91.3 | stab |
+| buffer_pm, at the points | 45 deg | 66.1 to 67.4 | 72.5 to 75.4 | 55.8 to 59.5 | stab |
+| startup, VREF after a VDDA ramp, at the points | 1.0185 to 1.0815 V | 1.0448 to 1.0493 | 1.0458 to 1.0502 | 1.0440 to 1.0485 | startup |
+| psrr at 1 MHz (stretch) | 30 dB | 26.9 | 28.1 | 24.8 | psrr |
+| noise at 10 kHz, estimate (stretch) | 1 uV/rtHz | 2.05 | 1.75 | 2.46 | noise |
 | seq_reset, unknown outputs | 0 | 0 | | | seq (Icarus) |
 | model, seq_bench, flow_route, flow_setup, flow_hold | | not built | | | |
 
 Figures in parentheses are printed at a corner where the row does not
-apply. The project adds two rows of its own, both met: vref_pd, VREF 50 us
-after PD rises on the running macro, at most 5 mV (below 0.001 mV at every
-corner, pd bench), and phase_interface, the failures of the sequencer
-testbench, which holds one plate of C_os in every gap (0, seq bench).
+apply. The project adds rows of its own, all met. The table gives them in
+the same way.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|-----|-------|----|---------|--------|-------|
+| vref_pd, VREF 50 us after PD rises | 5 mV | 0.000003 | 0.000003 | 0.00001 | pd |
+| phase_interface, sequencer testbench failures | 0 | 0 | | | seq |
+| wake_peak, highest VREF after PD release, at the points | 1.0815 V | 1.0478 to 1.0550 | 1.0486 to 1.0516 | 1.0517 to 1.0613 | tran |
+| ready_lead, READY before VREF is in its band, at the points | 0 us | 0 | 0 | 0 | tran |
+| startup_ready_lead, the same after a VDDA ramp | 0 us | 0 | 0 | 0 | startup |
+| gap_s2_s3, S2 open to S3 closed, at the points | at least 1 ns | 2.84 to 5.20 | 2.92 to 5.71 | 2.70 to 4.72 | tran |
+| gap_s3_s2, S3 open to S2 closed, at the points | at least 1 ns | 2.84 to 5.20 | 2.92 to 5.71 | 2.70 to 4.72 | tran |
+| gap mismatch rows, 16 seeds | at least 1 ns | 3.68 to 3.86 | 3.77 to 3.99 | 3.73 to 3.89 | tran |
 
 The noise figure adds the sampled kT/C of C_os to the .noise result of the
-amplify phase (0.88 and 1.86 uV/rtHz at tt), because ngspice has no
-periodic noise analysis. It is an estimate.
+amplify phase (0.87 and 1.86 uV/rtHz at tt), because ngspice has no
+periodic noise analysis. It is an estimate. The corners at the crossings
+of the ranges, the 200-seed mismatch run with the share of each block, and
+the simulator tolerances are recorded in doc/crossings.rst,
+doc/mismatch.rst and the design review. CI took 21 min 49 s on 8 cores.
 
 One tran run at tt, 27 C, 3.3 V takes about 2 minutes on one thread with the core extracted (``signoff sim`` of the tran bench timed by /usr/bin/time, 112 s with one other run on the machine).
 
 Figure 1 shows the whole macro waking up at tt and the auto-zero period
 over which its figures are taken. Figure 2 shows VREF against temperature
-at the three corners. Both come from the schematic, from the run folder of
-`signoff run`, and are generated by doc/plots/make_plots.py.
+at the three corners. Both come from the CI run above (core extracted),
+from the run folder of `signoff run`, and are generated by
+doc/plots/make_plots.py.
 
 ![Figure 1: VREF at tt, whole run and measured period](doc/plots/tran_tt.png)
 
@@ -142,14 +159,18 @@ own device generators and writes the routing out rectangle by rectangle.
 `make layout` writes build/layout/CELL.mag and CELL.gds, and `make
 layout-png` draws the pictures below from the GDS. Each cell has a sign-off
 configuration of its own (signoff/CELL.toml) with DRC, LVS and one row on
-the cell alone, simulated from its extraction.
+the cell alone, simulated from its extraction. In CI's run at commit
+92664c3 every cell passed DRC in the KLayout and Magic decks and LVS, and
+the table gives its row over tt, ss_cold and ff_hot (and -40, 27 and
+125 C for the amplifier). The planted layout fault, one emitter via of the
+pnp array left out, is caught by LVS.
 
 | Cell | Matching | Own row | Limit | Extracted |
 |------|----------|---------|-------|-----------|
-| cowbird_ota | input pair, mirror and cascode pairs in common centroid with dummies, guard ring | ota_cell_gain, DC gain | at least 66 dB | OTA_GAIN |
-| cowbird_az_switch | C_os as a unit array with a dummy ring, each switch dummy beside its switch | s1_step, charge S1 leaves on C_os as a step on inn | within 0.25 mV | S1_STEP |
-| cowbird_pnp_array | Q1 in the centre of the 5 x 5 array, dummy ring, guard ring | dvbe, V(e1) - V(e8) at 1 uA each | 53.9 to 55.0 mV | DVBE |
-| cowbird_res_array | R1, R2a, R2b and R3 interleaved on one centroid, dummies at both ends | r2_r1, R2 over R1 | 10.30 to 10.50 | R2_R1 |
+| cowbird_ota | input pair, mirror and cascode pairs in common centroid with dummies, guard ring | ota_cell_gain, DC gain | at least 66 dB | 106.1 to 110.5 |
+| cowbird_az_switch | C_os as a unit array with a dummy ring, each switch dummy beside its switch | s1_step, charge S1 leaves on C_os as a step on inn | within 0.25 mV | 0.078 to 0.126 |
+| cowbird_pnp_array | Q1 in the centre of the 5 x 5 array, dummy ring, guard ring | dvbe, V(e1) - V(e8) at 1 uA each | 53.9 to 55.0 mV | 54.42 to 54.48 |
+| cowbird_res_array | R1, R2a, R2b and R3 interleaved on one centroid, dummies at both ends | r2_r1, R2 over R1 | 10.30 to 10.50 | 10.40 |
 
 ![Layout of cowbird_ota](doc/plots/layout_cowbird_ota.png)
 
