@@ -10,11 +10,12 @@ analog supply. Each block's shortest bench (ota, buffer, stab, seq_cosim,
 pd and the whole-macro tran) runs once at each corner.
 
 The figures come from ``make crossings`` (benches/crossings/run.sh with
-benches/crossings/crossings.toml) at commit 1ab8f27, with the core's four
-drawn cells extracted and the other cells from their schematics, at reltol
-1e-4. Every locked row met its limit at every corner where it applies. The
-supply current row is stated at typical only; at ss with low R and C it is
-42.6 uA, because the core's current scales as 1/R.
+benches/crossings/crossings.toml) at commit e244e8a, with the core's four
+drawn cells extracted and the other cells from their schematics, at the
+sign-off's tolerances. Every locked row met its limit at every corner
+where it applies. The supply current row is stated at typical only. At ss
+with low R and C the supply current is 42.6 uA, because the core's current
+scales as 1/R.
 
 1 Corners
 ---------
@@ -90,7 +91,7 @@ The corners are defined as follows.
 
 The table gives the figures against the locked limits. The smallest S2 to
 S3 and S3 to S2 gaps of the tran bench were equal to within 2 ps, so one
-column holds both.
+column holds the smaller.
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +122,7 @@ column holds both.
      - at least 45
    * - ss_hot_low
      - 1.0478
-     - 17.38
+     - 16.34
      - 1.0484
      - 1.37
      - 0
@@ -133,33 +134,33 @@ column holds both.
      - 68.8, 93.5, 65.7
    * - ff_hot_low
      - 1.0466
-     - 16.29
+     - 15.26
      - 1.0471
      - 1.26
      - 0
      - 4.72
      - 34.1
-     - 0.024
-     - 0.238
+     - 0.023
+     - 0.239
      - 99.5
      - 68.4, 90.6, 66.6
    * - ff_cold
      - 1.0443
      - 13.67
-     - 1.0525
-     - 0.73
+     - 1.0524
+     - 0.74
      - 0
      - 2.70
      - 39.4
-     - 0.059
+     - 0.058
      - 0.015
-     - 109.4
+     - 109.3
      - 56.6, 91.7, 66.4
    * - sf
      - 1.0474
-     - 15.16
-     - 1.0534
-     - 0.48
+     - 15.14
+     - 1.0532
+     - 0.49
      - 0
      - 3.81
      - 36.9
@@ -169,8 +170,8 @@ column holds both.
      - 62.0, 92.0, 67.6
    * - fs
      - 1.0499
-     - 15.05
-     - 1.0553
+     - 14.37
+     - 1.0552
      - 0.32
      - 0
      - 3.73
@@ -181,8 +182,8 @@ column holds both.
      - 62.8, 93.7, 67.2
    * - ss_rc_low
      - 1.0496
-     - 14.99
-     - 1.0629
+     - 14.97
+     - 1.0623
      - 0.48
      - 0
      - 3.92
@@ -193,9 +194,9 @@ column holds both.
      - 59.1, 93.8, 57.4
    * - ff_rc_high
      - 1.0491
-     - 14.83
+     - 14.81
      - 1.0506
-     - 0.41
+     - 0.42
      - 0
      - 3.31
      - 33.0
@@ -205,9 +206,9 @@ column holds both.
      - 65.2, 92.3, 74.8
    * - vddl_low_vdda_high
      - 1.0493
-     - 15.09
-     - 1.0550
-     - 0.24
+     - 15.08
+     - 1.0549
+     - 0.26
      - 0
      - 3.60
      - 37.2
@@ -217,9 +218,9 @@ column holds both.
      - 62.1, 92.1, 67.3
    * - vddl_high_vdda_low
      - 1.0493
-     - 16.13
-     - 1.0549
-     - 0.23
+     - 16.08
+     - 1.0547
+     - 0.24
      - 0
      - 4.17
      - 36.7
@@ -230,5 +231,5 @@ column holds both.
 
 The buffer kept at least 0.87 V of headroom (vddl_high_vdda_low) and the
 sequencer co-simulation gave handovers of 4.5 ns or more at half the
-supply. The slowest wake-up, 17.4 us at ss, 3.0 V, 125 C, leaves 2.6 us
+supply. The slowest wake-up, 16.3 us at ss, 3.0 V, 125 C, leaves 3.7 us
 to the limit.
