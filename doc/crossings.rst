@@ -10,7 +10,7 @@ analog supply. Each block's shortest bench (ota, buffer, stab, seq_cosim,
 pd and the whole-macro tran) runs once at each corner.
 
 The figures come from ``make crossings`` (benches/crossings/run.sh with
-benches/crossings/crossings.toml) at commit e244e8a, with the core's four
+benches/crossings/crossings.toml) at commit 92664c3, with the core's four
 drawn cells extracted and the other cells from their schematics, at the
 sign-off's tolerances. Every locked row met its limit at every corner
 where it applies. The supply current row is stated at typical only. At ss
