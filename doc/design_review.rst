@@ -35,8 +35,10 @@ The table follows the numbering of the review.
      - ``make deadband`` (tt process): \|V(A) - V(B)\| is 0.26 mV at 50 %
        of the 8 uA master current at -40 C and 29 mV at 27 C; alive rises
        at 76, 61 and 37 % at -40, 27 and 125 C. startup and tran at every
-       corner in CI. The 16-seed start-up runs and the forced dead-band
-       case are pending.
+       corner in CI. The startup bench with 16 seeds at each corner
+       (outside CI, commit 92664c3, core extracted) started every sample:
+       VREF 1.037 to 1.054 V after the ramp, READY after VREF by 1.2 us or
+       more. The forced dead-band case is pending.
    * - 2
      - The step that reconnection puts on ng reaches VREF with the gain
        from ng to the tap, and the output drifts in the gap.
