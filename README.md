@@ -204,14 +204,14 @@ what is not met or not built yet.
 | benches | ngspice decks, their post scripts and the point runner |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | tests of the measurements, test cases and planted faults |
-| doc | design review and notes on design failures |
+| doc | design review, notes on design failures and the records of the longer runs |
 
 Longer runs are make targets, and their records are in doc/.
 
 | Target | Run | Record |
 |--------|-----|--------|
 | `make crossings` | each block's shortest bench at nine corners at the crossings of the ranges | doc/crossings.rst |
-| `make mismatch` | tran with 200 fixed seeds at tt, then VREF with one block's mismatch at a time | doc/mismatch.rst |
+| `make mismatch` | tran with 200 fixed seeds at tt, VREF with one block's mismatch at a time, and the wake-up peak over 16 seeds at ff, 3.6 V, -40 C | doc/mismatch.rst |
 | `make tolerances` | tran at ten to a hundred times tighter simulator tolerances, ss_cold and ff_hot | design review, section 6 |
 | `make ota-margin` | the error amplifier's device margins, from the schematic | |
 | `make deadband` | the dead band of the core at -40, 27 and 125 C | design review, finding 1 |
