@@ -88,11 +88,10 @@ def point_deck(header, netlist, body, name, value):
     return [f"* point {name}={value:g}"] + header + [f".include {netlist}"] + body
 
 
-def run_point(header, netlist, body, folder, name, value):
-    """One point in its own folder; returns a failure line or None."""
+def run_point(folder, name, value, text):
+    """One point's deck in its own folder; returns a failure line or None."""
     where = os.path.join(folder, f"{name}_{value:g}")
     os.makedirs(where, exist_ok=True)
-    text = point_deck(header, netlist, body, name, value)
     with open(os.path.join(where, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
     with open(os.path.join(where, "run.sp"), "w") as handle:
@@ -119,12 +118,10 @@ def run(deck, points, env, jobs=1):
     except OSError as error:
         raise PointError(f"cannot read {header_path}: {error.strerror}") from None
     body = inline(deck)
-    for name, value in points:
-        point_deck(header, netlist, body, name, value)
-
-    # the decks are checked above, so a run can only fail in ngspice
+    # every deck is built before any run, so a bad deck fails before ngspice starts
+    decks = [(name, value, point_deck(header, netlist, body, name, value)) for name, value in points]
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        results = list(pool.map(lambda point: run_point(header, netlist, body, folder, *point), points))
+        results = list(pool.map(lambda point: run_point(folder, *point), decks))
     return [line for line in results if line]
 
 
