@@ -12,11 +12,17 @@ cell = Schematic("cowbird_startup",
                   ("ng", "inout"), ("pd", "in"), ("wake", "in"), ("settle_b", "in"), ("alive", "out")],
                  "comparator of vbg against A, injector into ng")
 
+
+def series(prefix, gate, nets, note):
+    """Long PMOS devices in series from nets[0] down to nets[-1], one gate."""
+    for index in range(len(nets) - 1):
+        cell.add("pfet_g5v0d10v5", f"{prefix}{index}", [nets[index + 1], gate, nets[index], "vdda"], W=0.42, L=20,
+                 note=note if index == 0 else "")
+
+
 # trickle tail, works with no core current
-stack = ["vdda"] + [f"trickle_{index}" for index in range(1, 8)] + ["trickle_pd"]
-for index in range(8):
-    cell.add("pfet_g5v0d10v5", f"MT{index}", [stack[index + 1], "vss", stack[index], "vdda"], W=0.42, L=20,
-             note="eight in series, about 0.2 uA" if index == 0 else "")
+series("MT", "vss", ["vdda"] + [f"trickle_{index}" for index in range(1, 8)] + ["trickle_pd"],
+       "eight in series, about 0.2 uA")
 cell.add("pfet_g5v0d10v5", "MTPD", ["tail", "pd", "trickle_pd", "vdda"], W=0.42, L=1, note="off in power-down")
 
 # tail share of the core current
@@ -48,10 +54,7 @@ cell.add("nfet_g5v0d10v5", "MAPDN", ["alive", "pd", "vss", "vss"], W=0.42, L=1, 
 # that falls into its dead band still starts.
 cell.add("pfet_g5v0d10v5", "MJ", ["inject_full", "alive", "vdda", "vdda"], W=0.42, L=20, note="about 1.6 uA, ng rises 0.2 V/us")
 cell.add("pfet_g5v0d10v5", "MJF", ["inject", "fired", "inject_full", "vdda"], W=0.42, L=1, note="off once alive has risen")
-weak = ["vdda", "weak_1", "weak_2", "weak_3", "inject"]
-for index in range(4):
-    cell.add("pfet_g5v0d10v5", f"MJW{index}", [weak[index + 1], "alive", weak[index], "vdda"], W=0.42, L=20,
-             note="four in series, about 0.4 uA" if index == 0 else "")
+series("MJW", "alive", ["vdda", "weak_1", "weak_2", "weak_3", "inject"], "four in series, about 0.4 uA")
 cell.add("pfet_g5v0d10v5", "MJPD", ["ng", "pd", "inject", "vdda"], W=0.42, L=1, note="off in power-down")
 
 # Latch of the first alive in each wake, cleared outside the wake by
@@ -101,8 +104,8 @@ cell.add("nfet_g5v0d10v5", "MWN", ["tail_off", "wake", "vss", "vss"], W=0.42, L=
 cell.add("nfet_g5v0d10v5", "MTC", ["settle_tail", "tail_off", "vss", "vss"], W=0.42, L=0.5, note="tail clamp, takes the 3.2 uA tail for the wake gap")
 cell.add("nfet_g5v0d10v5", "MSC", ["settle_out", "settle_b", "vss", "vss"], W=0.42, L=0.5, note="output clamp, a cycle after MSS opens")
 
-# vbg held at VSS in power-down, so the buffer, which wakes one cycle
-# earlier, can settle its first stage against a quiet input
+# vbg held at VSS in power-down and for the cycle in which the buffer is
+# released before the core
 cell.add("nfet_g5v0d10v5", "MVC", ["vbg", "pd", "vss", "vss"], W=1, L=1, note="tap clamp, minimum leakage size")
 
 # ----------------------------------------------------------------------------
