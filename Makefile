@@ -125,3 +125,18 @@ $(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv
 
 seq-test: rtl/sequencer.sv rtl/tb/tb_sequencer.sv rtl/tb/tb_sequencer_reset.sv
 	tests/seq/run.sh
+
+# ----------------------------------------------------------------------------
+# Sequencer flow
+# ----------------------------------------------------------------------------
+# The stock ORFS flow on sky130hd from the RTL into build/flow, then the final
+# timing at the slow and fast corners. flow-png then draws the routed block
+# into doc/plots, committed.
+
+.PHONY: flow flow-png
+
+flow: setup
+	flow/run.sh $(BUILD)/flow
+
+flow-png: flow
+	$(PYTHON_EXE) doc/plots/make_flow_png.py

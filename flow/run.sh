@@ -7,11 +7,12 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 out=$(realpath -m "${1:-$root/build/flow}")
 export TMPDIR=/tmp
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
-: "${FLOW_HOME:?FLOW_HOME must point at the ORFS flow folder}"
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 
 for tool in openroad yosys; do
   command -v "$tool" >/dev/null || { echo "error: $tool is not installed" >&2; exit 1; }
 done
+[ -f "$FLOW_HOME/Makefile" ] || { echo "error: no ORFS Makefile in $FLOW_HOME" >&2; exit 1; }
 
 results=$out/results/sky130hd/sequencer/base
 reports=$out/reports/sky130hd/sequencer/base

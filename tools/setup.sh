@@ -19,6 +19,13 @@ for tool in ngspice xschem iverilog magic signoff; do
   command -v "$tool" >/dev/null || { echo "error: $tool is not installed on this machine" >&2; exit 1; }
 done
 
+# the sequencer's flow: OpenROAD, Yosys and ORFS
+for tool in openroad yosys; do
+  command -v "$tool" >/dev/null || { echo "error: $tool is not installed on this machine" >&2; exit 1; }
+done
+flow_home=${FLOW_HOME:-/opt/orfs/flow}
+[ -f "$flow_home/Makefile" ] || { echo "error: ORFS is not installed on this machine (no $flow_home/Makefile)" >&2; exit 1; }
+
 # Python packages
 PIP_ROOT_USER_ACTION=ignore python3 -m pip install -q --disable-pip-version-check -r "$(dirname "$0")/requirements.txt"
 python3 -c "import numpy, pytest"
