@@ -25,6 +25,7 @@ set_timing_derate -late 1.05 -net_delay
 
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 4
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 4
+report_checks -path_delay min_max -to [all_outputs] -group_path_count 20 -format end -digits 4
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 check_setup -verbose
 
