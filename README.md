@@ -80,7 +80,13 @@ schematics, and names its bench.
 | psrr at 1 MHz (stretch) | 30 dB | 26.9 | 28.1 | 24.8 | psrr |
 | noise at 10 kHz, estimate (stretch) | 1 uV/rtHz | 2.05 | 1.75 | 2.46 | noise |
 | seq_reset, unknown outputs | 0 | 0 | | | seq (Icarus) |
-| model, seq_bench, flow_route, flow_setup, flow_hold | | not built | | | |
+| model, seq_bench | | not built | | | |
+
+The sequencer's flow rows are met in `signoff sim signoff/bandgap.toml
+flow` at commit 2cffee3, not yet in a CI run. The routed block has no
+route violation, and its worst slacks over the slow and fast logic corners
+with a 5 % derate are 4.28 ns for setup and 0.11 ns for hold (Sequencer
+through the OpenROAD flow, section 4).
 
 Figures in parentheses are printed at a corner where the row does not
 apply. The project adds rows of its own, all met. The table gives them in
@@ -188,8 +194,10 @@ Two commands do all the set-up on a fresh machine and run the work:
     make test     # unit tests of the measurements and the sequencer testbenches
 
 The project needs these tools, which the machine provides: `signoff`, the
-project's sign-off command, ngspice 45, xschem, Icarus Verilog 13 and the
-SKY130 kit in $PDK_ROOT. Python packages come from tools/requirements.txt.
+project's sign-off command, ngspice 45, xschem, Icarus Verilog 13, the
+SKY130 kit in $PDK_ROOT, and for the sequencer's flow OpenROAD, Yosys and
+the OpenROAD flow scripts in $FLOW_HOME. Python packages come from
+tools/requirements.txt.
 `signoff run signoff/bandgap.toml` judges every row; only a run whose last
 line is SIGNOFF PASS is signed off. CI (.ci/run) builds everything from
 source, runs the tests and signoff, and prints signoff/pending, the list of
@@ -217,3 +225,4 @@ Longer runs are make targets, and their records are in doc/.
 | `make deadband` | the dead band of the core at -40, 27 and 125 C | design review, finding 1 |
 | `make ngstep` | gain from ng to VREF | design review, finding 2 |
 | `make layout-png` | the layout pictures, from the built GDS | section 5 |
+| `make flow` | the sequencer through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners (`make flow-png` also draws it) | Sequencer through the OpenROAD flow |
