@@ -66,7 +66,7 @@ clean:
 # ----------------------------------------------------------------------------
 # Each target installs what it needs first, so both work on a fresh machine.
 
-.PHONY: setup main test deadband ngstep ota-margin signoff crossings mismatch tolerances
+.PHONY: setup main test deadband ngstep loopstep ota-margin signoff crossings mismatch tolerances
 
 setup:
 	tools/setup.sh
@@ -83,6 +83,9 @@ deadband: setup all
 
 ngstep: setup all
 	signoff sim signoff/bandgap.toml ngstep --corner tt
+
+loopstep: setup all
+	signoff sim signoff/bandgap.toml loopstep stab --corner tt --at temp=27
 
 ota-margin: setup all
 	signoff sim signoff/bandgap.toml ota_margin --schematic --at temp=-40,27,125

@@ -73,5 +73,10 @@ let loop_ugf_khz   = loop_ugf / 1e3
 let zero_ugf_khz   = zero_ugf / 1e3
 let buffer_ugf_khz = buffer_ugf / 1e3
 print loop_pm_deg zero_pm_deg buffer_pm_deg loop_ugf_khz zero_ugf_khz buffer_ugf_khz
+
+* loop gains for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata stab.txt loop_db loop_phase zero_db zero_phase follow_db follow_phase
 .endc
 .end

@@ -86,8 +86,10 @@ The table follows the numbering of the review.
        output is in range.
      - The check in stab, psrr and noise, every corner in CI; at ff_hot it
        caught an 11 mV shift from leakage through the first 1 GOhm paths.
-       The comparison of the .ac margin with a transient overshoot is
-       pending.
+       ``make loopstep`` at tt, 27 C (schematic, commit after 76afa85): a
+       1 mV step in series with the amplifier's input overshoots the tap
+       by 5.8 %, against 5.0 % for a two-pole loop with the 62.4 deg
+       margin (crossover 225 kHz) that the stab bench gives there.
    * - 7
      - Default tolerances are coarser than the offset limit and the switch
        charges.
@@ -129,8 +131,9 @@ The table follows the numbering of the review.
      - A planted one-unit tap fault trips no row.
      - low
      - Each planted fault is chosen to trip a row.
-     - The specification's planted faults are pending; the two project
-       faults below trip their rows.
+     - The model-visible circuit slip is one output-leg device of the core
+       mirror at W = 16 instead of 12: VREF 1.205 V at tt (tran, function
+       row). The other planted faults are listed in section 3.
 
 2 Cases from a second reading
 -----------------------------
