@@ -86,7 +86,7 @@ The table follows the numbering of the review.
        output is in range.
      - The check in stab, psrr and noise, every corner in CI; at ff_hot it
        caught an 11 mV shift from leakage through the first 1 GOhm paths.
-       ``make loopstep`` at tt, 27 C (schematic, commit 98a6fb7): a
+       ``make loopstep`` at tt, 27 C (core extracted, commit 98a6fb7): a
        1 mV step in series with the amplifier's input overshoots the tap
        by 5.8 %, against 5.0 % for a two-pole loop with the 62.4 deg
        margin (crossover 225 kHz) that the stab bench gives there.
