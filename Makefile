@@ -66,7 +66,7 @@ clean:
 # ----------------------------------------------------------------------------
 # Each target installs what it needs first, so both work on a fresh machine.
 
-.PHONY: setup main test deadband ngstep loopstep ota-margin signoff crossings mismatch tolerances
+.PHONY: setup main test deadband deadwake ngstep loopstep ota-margin signoff crossings mismatch tolerances
 
 setup:
 	tools/setup.sh
@@ -83,6 +83,9 @@ deadband: setup all
 
 ngstep: setup all
 	signoff sim signoff/bandgap.toml ngstep --corner tt
+
+deadwake: setup all
+	signoff sim signoff/bandgap.toml deadwake --corner tt,ss_cold,ff_hot
 
 loopstep: setup all
 	signoff sim signoff/bandgap.toml loopstep stab --corner tt --at temp=27

@@ -38,7 +38,14 @@ The table follows the numbering of the review.
        corner in CI. The startup bench with 16 seeds at each corner
        (outside CI, commit 92664c3, core extracted) started every sample:
        VREF 1.037 to 1.054 V after the ramp, READY after VREF by 1.2 us or
-       more. The forced dead-band case is pending.
+       more. ``make deadwake`` (core extracted, commit after the bench
+       was added): the amplify-phase loop started with ng at 0.25 V, in
+       the dead band (vbg 6 to 32 % of its final value), and a residual of
+       +0.3 or -0.3 mV in series with the amplifier's input, reaches 0.5 %
+       of its final vbg in 2.2 us at tt, 3.2 us at ss_cold and 4.2 us at
+       ff_hot for both signs; the residual moves the final vbg by +3.2 and
+       -3.1 mV, and vbg peaks at 1.11 to 1.23 V on the way, which the
+       buffer's slow release keeps off VREF in the whole macro.
    * - 2
      - The step that reconnection puts on ng reaches VREF with the gain
        from ng to the tap, and the output drifts in the gap.
