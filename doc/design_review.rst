@@ -38,8 +38,7 @@ The table follows the numbering of the review.
        corner in CI. The startup bench with 16 seeds at each corner
        (outside CI, commit 92664c3, core extracted) started every sample:
        VREF 1.037 to 1.054 V after the ramp, READY after VREF by 1.2 us or
-       more. ``make deadwake`` (core extracted, commit after the bench
-       was added): the amplify-phase loop started with ng at 0.25 V, in
+       more. ``make deadwake`` (core extracted, commit d7fc9a6): the amplify-phase loop started with ng at 0.25 V, in
        the dead band (vbg 6 to 32 % of its final value), and a residual of
        +0.3 or -0.3 mV in series with the amplifier's input, reaches 0.5 %
        of its final vbg in 2.2 us at tt, 3.2 us at ss_cold and 4.2 us at
