@@ -43,8 +43,9 @@ The table follows the numbering of the review.
        +0.3 or -0.3 mV in series with the amplifier's input, reaches 0.5 %
        of its final vbg in 2.2 us at tt, 3.2 us at ss_cold and 4.2 us at
        ff_hot for both signs; the residual moves the final vbg by +3.2 and
-       -3.1 mV, and vbg peaks at 1.11 to 1.23 V on the way, which the
-       buffer's slow release keeps off VREF in the whole macro.
+       -3.1 mV, and vbg peaks at 1.11 to 1.23 V on the way. At a wake the
+       buffer's slow release keeps such a peak off VREF; a core that fell
+       into its dead band while running would pass it to VREF.
    * - 2
      - The step that reconnection puts on ng reaches VREF with the gain
        from ng to the tap, and the output drifts in the gap.
