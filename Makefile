@@ -11,7 +11,7 @@ CELLS        := $(basename $(notdir $(wildcard xschem/cowbird_*.sch)))
 SCHEMATICS   := $(CELLS:%=xschem/%.sch)
 NETLISTS     := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all schematics netlists rtl layout layout-png clean
+.PHONY: all schematics netlists rtl layout layout-png schematic-png datasheet clean
 .SECONDARY:
 
 all: netlists rtl layout
@@ -57,6 +57,19 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 # pictures in doc/plots, committed
 layout-png: $(LAYOUTS)
 	$(PYTHON_EXE) doc/plots/make_layout_png.py
+
+schematic-png:
+	doc/plots/make_schematic_png.sh cowbird_buffer cowbird_startup
+
+# datasheet plots and table from a sign-off run folder and the commit it ran
+RUN      ?= $(BUILD)/signoff/bandgap
+MISMATCH ?= $(BUILD)/mismatch/tran
+COMMIT   ?= $(shell git rev-parse --short HEAD)
+
+datasheet:
+	$(PYTHON) doc/plots/make_plots.py $(RUN) $(MISMATCH)
+	$(PYTHON) doc/characteristics.py $(RUN) $(COMMIT) > doc/characteristics.rst.new
+	mv doc/characteristics.rst.new doc/characteristics.rst
 
 clean:
 	rm -rf $(BUILD)
