@@ -14,19 +14,19 @@ T {Second stage} 760 -200 0 0 0.45 0.45 {layer=4}
 T {Power-down} 1140 -200 0 0 0.45 0.45 {layer=4}
 T {MNB 1/4: one nbias unit
 MPB 2/4: PMOS unit,
-0.2 V overdrive} 140 200 0 0 0.22 0.22 {layer=8}
+0.2 V overdrive} -40 600 0 0 0.22 0.22 {layer=8}
 T {0.5 uA} 130 80 0 0 0.25 0.25 {layer=7}
 T {CB 22 x 22: about 1 pF
 on VDDA, about 5 dB of
 rejection at 1 MHz. The
 0.5 uA leg must discharge
 it on wake-up (about 3 us
-at ss, -40 C), so no larger.} 200 150 0 0 0.22 0.22 {layer=8}
+at ss, -40 C), so no larger.} -40 480 0 0 0.22 0.22 {layer=8}
 T {MPT 4 x 2/4: leaves
-0.7 V at 3.0 V, ss, -40 C} 460 -30 0 0 0.22 0.22 {layer=8}
+0.7 V at 3.0 V, ss, -40 C} 460 -170 0 0 0.22 0.22 {layer=8}
 T {2 uA} 450 30 0 0 0.25 0.25 {layer=7}
 T {MP1, MP2 60/8 nf=4: 480 um2,
-0.78 mV pair sigma; n-well on tail} 330 40 0 0 0.2 0.2 {layer=8}
+0.78 mV pair sigma; n-well on tail} 300 -130 0 0 0.2 0.2 {layer=8}
 T {MN3A/B, MN4A/B 4/20 in pairs: a 4/40
 load at low gm/I, two in series because
 the models stop at L = 20} 240 480 0 0 0.2 0.2 {layer=8}

@@ -14,13 +14,13 @@ T {Settling transconductor} 1440 -200 0 0 0.45 0.45 {layer=4}
 T {MT0 to MT7 0.42/20 in series:
 trickle tail that works with no
 core current, about 0.2 uA
-MTPD 0.42/1: off in power-down} 140 200 0 0 0.22 0.22 {layer=8}
+MTPD 0.42/1: off in power-down} -320 200 0 0 0.22 0.22 {layer=8}
 T {MTG 0.5/20: about 0.2 uA
-more once the core runs} 260 60 0 0 0.22 0.22 {layer=8}
+more once the core runs} -320 60 0 0 0.22 0.22 {layer=8}
 T {MIA 2/2 against MIV0 + MIV1 2/2:
 the 2:1 vbg side injects while
 vbg < A + 25 mV, so the default
-with no core current is to inject} 200 600 0 0 0.22 0.22 {layer=8}
+with no core current is to inject} -320 700 0 0 0.22 0.22 {layer=8}
 T {MLS, MLC 1/4: mirror load} 140 940 0 0 0.22 0.22 {layer=8}
 T {cmp is left floating in power-down: a pull-up on it fed the off tail
 backwards through the vbg pair and drew 23 uA through the load diode,
@@ -31,7 +31,7 @@ MAP 0.42/20: about 1.6 uA load,
 drawn only while injecting
 MAPD, MAPDN 0.42/1: no load
 current and alive low in
-power-down} 620 560 0 0 0.22 0.22 {layer=8}
+power-down} 720 560 0 0 0.22 0.22 {layer=8}
 T {MJ 0.42/20: about 1.6 uA,
 ng rises 0.2 V/us
 MJF 0.42/1: off once the
@@ -42,7 +42,7 @@ quarter-strength injector, about
 alive so a core that falls into
 its dead band still starts. A second
 full injection overshot vbg to 1.19 V
-(ff, 3.6 V, -40 C, with mismatch).} 640 300 0 0 0.22 0.22 {layer=8}
+(ff, 3.6 V, -40 C, with mismatch).} 560 320 0 0 0.22 0.22 {layer=8}
 T {MJPD 0.42/1: off in power-down} 920 380 0 0 0.22 0.22 {layer=8}
 T {Set needs alive, the wake zero and vbg above
 MFV's native threshold, because alive reads high
@@ -56,7 +56,7 @@ and for the buffer's early cycle} 1300 400 0 0 0.22 0.22 {layer=8}
 T {MST 1.3/4: 3.2 uA tail at every corner,
 5 um2 of gate on pg (720 um2 stepped
 pg by 24 mV at the end of the wake)
-MSE 2/1: off one cycle after MSS} 1540 -40 0 0 0.22 0.22 {layer=8}
+MSE 2/1: off one cycle after MSS} 1960 -40 0 0 0.22 0.22 {layer=8}
 T {MSA 50/4 nf=5 against MSB 40/4 nf=4:
 5:4 balances at A - B of about 8 mV,
 so VREF approaches its band from below;
@@ -70,7 +70,7 @@ cycle after MSS opens} 1780 360 0 0 0.22 0.22 {layer=8}
 T {The tail clamp MTC closes with the wake gap, when S1 and S4 are
 already open, so the pair's gate charge reaches neither C_os nor ng.
 Clamped at the first amplify edge, it kicked ng by 150 mV.
-MWP, MWN 0.42/0.5: local inverter of wake} 1680 -160 0 0 0.22 0.22 {layer=8}
+MWP, MWN 0.42/0.5: local inverter of wake} 1960 120 0 0 0.22 0.22 {layer=8}
 C {iopin.sym} 0 -60 0 0 {name=p0 lab=vdda}
 N 0 -60 1900 -60 {lab=vdda}
 C {iopin.sym} 0 1100 0 0 {name=p1 lab=vss}
