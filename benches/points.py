@@ -68,9 +68,39 @@ def inline(path, seen=()):
     return out
 
 
+PARAM = re.compile(r"^\s*\.param\s+(.*)$", re.IGNORECASE)
+ASSIGNMENT = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+
+
+def corner_parameters(header):
+    """Names that the corner header assigns with .param."""
+    names = set()
+    for line in header:
+        match = PARAM.match(line)
+        if match:
+            names.update(name.lower() for name, _ in ASSIGNMENT.findall(match.group(1)))
+    return names
+
+
+def drop_assignments(body, names):
+    """The deck's own .param assignments of names, left out, as signoff
+    leaves them out of its own decks, so that the corner's values hold."""
+    out = []
+    for line in body:
+        match = PARAM.match(line)
+        if not match:
+            out.append(line)
+            continue
+        kept = [f"{name}={value}" for name, value in ASSIGNMENT.findall(match.group(1)) if name.lower() not in names]
+        if kept:
+            out.append(".param " + " ".join(kept))
+    return out
+
+
 def point_deck(header, netlist, body, name, value):
     """Header with the point's temperature or parameter, the cells, and the
-    deck's body with its title line dropped."""
+    deck's body with its title line and its own copies of the corner's
+    parameters dropped."""
     header = list(header)
     overrides = []
     if name == "temp":
@@ -80,7 +110,7 @@ def point_deck(header, netlist, body, name, value):
         header[temps[0]] = f".temp {value:g}"
     else:
         overrides.append(f".param {name}={value:g}")
-    body = list(body[1:])
+    body = drop_assignments(body[1:], corner_parameters(header))
     at = next((i for i, line in enumerate(body) if line.strip().lower() in (".control", ".end")), None)
     if at is None:
         raise PointError("the deck has neither .control nor .end")

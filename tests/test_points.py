@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import points
 from points import PointError
 
-HEADER = ["* tt", ".option seed=1", ".temp 27", ".param vdd=3.3"]
+HEADER = ["* ss_cold", ".option seed=1", ".temp -40", ".param vdd=3.0", ".param vddl=1.62"]
 
 
 # ----------------------------------------------------------------------------
@@ -34,22 +34,34 @@ def test_garbled_point_fails(text):
 # Deck assembly
 # ----------------------------------------------------------------------------
 
-BODY = ["* title", "vdda vdda 0 {vdd}", ".param vdd=3.3", ".control", "tran 1n 1u", ".endc", ".end"]
+BODY = ["* title", "vdda vdda 0 {vdd}", ".param vdd=3.3 vddl=1.8 load=2p", ".control", "tran 1n 1u", ".endc", ".end"]
 
 
 def test_temperature_point_replaces_the_corner_temperature():
-    deck = points.point_deck(HEADER, "cells.spice", BODY, "temp", -40.0)
+    deck = points.point_deck(HEADER, "cells.spice", BODY, "temp", 125.0)
     temps = [line for line in deck if line.startswith(".temp")]
-    assert temps == [".temp -40"]
+    assert temps == [".temp 125"]
     assert ".include cells.spice" in deck
     assert "* title" not in deck
 
 
-def test_parameter_point_follows_the_deck_own_value():
-    deck = points.point_deck(HEADER, "cells.spice", BODY, "vdd", 3.0)
-    assert deck.index(".param vdd=3") == deck.index(".control") - 1
-    assert deck.index(".param vdd=3") > deck.index(".param vdd=3.3")
-    assert ".temp 27" in deck
+def test_parameter_point_follows_the_corner_value():
+    deck = points.point_deck(HEADER, "cells.spice", BODY, "vdd", 3.6)
+    assert deck.index(".param vdd=3.6") == deck.index(".control") - 1
+    assert deck.index(".param vdd=3.6") > deck.index(".param vdd=3.0")
+    assert ".temp -40" in deck
+
+
+def test_deck_own_corner_parameters_are_dropped():
+    deck = points.point_deck(HEADER, "cells.spice", BODY, "temp", 125.0)
+    assert ".param vdd=3.0" in deck and ".param vddl=1.62" in deck
+    assert ".param load=2p" in deck
+    assert not [line for line in deck if "vdd=3.3" in line or "vddl=1.8" in line]
+
+
+def test_deck_parameters_stay_without_corner_values():
+    deck = points.point_deck(HEADER[:3], "cells.spice", BODY, "temp", 125.0)
+    assert ".param vdd=3.3 vddl=1.8 load=2p" in deck
 
 
 def test_header_without_temperature_fails():
