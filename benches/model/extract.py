@@ -159,8 +159,10 @@ def auto_zero(path, vdda):
     loop_tau = time_constant(time, wave["vbg"], closings[0], final)
 
     # stored offsets, each line taken back to its amplify start
-    offset_wake, _ = line_fit(time, wave["offset"], closings[0] + SETTLED_AFTER, openings[0] - FIT_MARGIN)
-    offset_zero, drift = line_fit(time, wave["offset"], closings[2] + SETTLED_AFTER, openings[2] - FIT_MARGIN)
+    settled, slope = line_fit(time, wave["offset"], closings[0] + SETTLED_AFTER, openings[0] - FIT_MARGIN)
+    offset_wake = settled - slope * SETTLED_AFTER
+    settled, drift = line_fit(time, wave["offset"], closings[2] + SETTLED_AFTER, openings[2] - FIT_MARGIN)
+    offset_zero = settled - drift * SETTLED_AFTER
 
     # charge on ng at the S4 edges, steady periods
     step_open = step_across(time, wave["ng"], openings[1])

@@ -139,6 +139,33 @@ def model_figures(path, vdda, vddl):
 # Bench
 # ----------------------------------------------------------------------------
 
+def figures(model, transistors, parameters):
+    """Printed figures: the difference in VREF, both sides, and the main
+    parameters."""
+    for side in (model, transistors):
+        if not all(np.isfinite(side[name]) for name in ["vref_v", "ripple_mv", "wake_us"]):
+            raise MeasureError("a figure of the comparison is not finite")
+    return {
+        "vref_error_mv": 1e3 * abs(model["vref_v"] - transistors["vref_v"]),
+        "model_vref_v": model["vref_v"],
+        "transistor_vref_v": transistors["vref_v"],
+        "model_ripple_mv": model["ripple_mv"],
+        "transistor_ripple_mv": transistors["ripple_mv"],
+        "model_wake_us": model["wake_us"],
+        "transistor_wake_us": transistors["wake_us"],
+        "vbe1_v": parameters["vbe1_v"],
+        "dvbe_mv": 1e3 * parameters["dvbe_n"] * extract.thermal_voltage(parameters["temp_c"]) * np.log(8),
+        "r2_r1": parameters["r2_ohm"] / parameters["r1_ohm"],
+        "r3b_r1": parameters["r3b_ohm"] / parameters["r1_ohm"],
+        "core_current_ua": 1e6 * parameters["core_current_a"],
+        "stored_offset_mv": 1e3 * parameters["offset_zero_v"],
+        "buffer_offset_mv": 1e3 * parameters["buffer_offset_v"],
+        "loop_tau_us": 1e6 * parameters["loop_tau_s"],
+        "ng_step_mv": 1e3 * parameters["ng_step_close_v"],
+        "alive_delay_us": 1e6 * parameters["alive_delay_s"],
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
@@ -185,30 +212,12 @@ def main(argv=None):
         transistors = tran.figures(os.path.join(folder, "tran", "tran.txt"), PERIOD_NUMBER, vdda, vddl)
         stop = read_wrdata(os.path.join(folder, "tran", "tran.txt"), [])["time"][-1]
         model = model_figures(run_model(folder, parameters_path, vdda, vddl, stop), vdda, vddl)
+        found = figures(model, transistors, parameters)
     except (BenchError, MeasureError, points.PointError, OSError) as error:
         print(f"error: model: {error}")
         return 1
 
-    figures = {
-        "vref_error_mv": 1e3 * abs(model["vref_v"] - transistors["vref_v"]),
-        "model_vref_v": model["vref_v"],
-        "transistor_vref_v": transistors["vref_v"],
-        "model_ripple_mv": model["ripple_mv"],
-        "transistor_ripple_mv": transistors["ripple_mv"],
-        "model_wake_us": model["wake_us"],
-        "transistor_wake_us": transistors["wake_us"],
-        "vbe1_v": parameters["vbe1_v"],
-        "dvbe_mv": 1e3 * parameters["dvbe_n"] * extract.thermal_voltage(temp) * np.log(8),
-        "r2_r1": parameters["r2_ohm"] / parameters["r1_ohm"],
-        "r3b_r1": parameters["r3b_ohm"] / parameters["r1_ohm"],
-        "core_current_ua": 1e6 * parameters["core_current_a"],
-        "stored_offset_mv": 1e3 * parameters["offset_zero_v"],
-        "buffer_offset_mv": 1e3 * parameters["buffer_offset_v"],
-        "loop_tau_us": 1e6 * parameters["loop_tau_s"],
-        "ng_step_mv": 1e3 * parameters["ng_step_close_v"],
-        "alive_delay_us": 1e6 * parameters["alive_delay_s"],
-    }
-    for name, value in figures.items():
+    for name, value in found.items():
         print(f"{name} = {value:.6e}")
     return 0
 
