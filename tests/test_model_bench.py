@@ -14,6 +14,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches", "model"))
 import extract
 import phases
 import run
+import spectrum
 from waveform import MeasureError
 
 VDDA = 3.3
@@ -243,3 +244,55 @@ def test_phases_break_before_make():
     opens = [time for (time, level), (_, before) in zip(s2[1:], s2) if level == 0 and before == 1]
     closes = [time for (time, level), (_, before) in zip(s3[1:], s3) if level == 1 and before == 0]
     assert closes and all(any(0 < close - open_ < 10e-9 for open_ in opens) for close in closes)
+
+
+# ----------------------------------------------------------------------------
+# Ripple spectrum
+# ----------------------------------------------------------------------------
+
+STEP = 20e-9
+RIPPLE_TIME = np.arange(0, 8 * 32e-6, STEP)
+
+
+def ripple(first, second):
+    return (1.05 + first * np.sin(2 * np.pi * RIPPLE_TIME / 32e-6)
+            + second * np.cos(2 * np.pi * 2 * RIPPLE_TIME / 32e-6))
+
+
+def write_ripple(path, time, value):
+    np.savetxt(path, np.column_stack([time, value]), header="time vref", comments="", fmt="%.12e")
+
+
+@pytest.mark.parametrize("first, second", [(100e-6, 40e-6), (40e-6, 100e-6)])
+def test_spectrum_known_lines_either_order(tmp_path, first, second):
+    path = tmp_path / "ripple.txt"
+    write_ripple(path, RIPPLE_TIME, ripple(first, second))
+    found, _, _ = spectrum.figures(str(path))
+    assert found["harmonic_1_uv"] == pytest.approx(1e6 * first, rel=1e-3)
+    assert found["harmonic_2_uv"] == pytest.approx(1e6 * second, rel=1e-3)
+    assert found["harmonic_3_uv"] == pytest.approx(0.0, abs=1e-3)
+    assert found["largest_khz"] == pytest.approx(31.25 if first > second else 62.5)
+    assert found["periods"] == 8
+
+
+def test_spectrum_part_period_fails(tmp_path):
+    path = tmp_path / "ripple.txt"
+    cut = RIPPLE_TIME < 7.5 * 32e-6
+    write_ripple(path, RIPPLE_TIME[cut], ripple(1e-4, 0)[cut])
+    with pytest.raises(MeasureError):
+        spectrum.figures(str(path))
+
+
+def test_spectrum_uneven_samples_fail():
+    time = RIPPLE_TIME.copy()
+    time[100:] += 5e-9
+    with pytest.raises(MeasureError):
+        spectrum.spectrum(time, ripple(1e-4, 0))
+
+
+def test_spectrum_garbled_file_fails(tmp_path):
+    path = tmp_path / "ripple.txt"
+    path.write_text("time vref\n0 1.05\n2e-8 1.0x5\n")
+    with pytest.raises(MeasureError):
+        spectrum.figures(str(path))
+    assert spectrum.main([str(path)]) == 1

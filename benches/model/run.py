@@ -206,7 +206,7 @@ def main(argv=None):
         parameters.update(extract.buffer(extract.printed(dc_log, extract.SWEEPS)))
         parameters.update(extract.auto_zero(os.path.join(folder, "core_az", "core_az.txt"), vdda))
         parameters_path = os.path.join(folder, "model_parameters.txt")
-        extract.write_parameters(parameters_path, parameters)
+        extract.write_parameters(parameters_path, dict(parameters, vdda_v=vdda, vddl_v=vddl))
 
         # both sides over the same window
         transistors = tran.figures(os.path.join(folder, "tran", "tran.txt"), PERIOD_NUMBER, vdda, vddl)
