@@ -296,3 +296,30 @@ def test_spectrum_garbled_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         spectrum.figures(str(path))
     assert spectrum.main([str(path)]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def test_failed_deck_fails(tmp_path):
+    with pytest.raises(run.BenchError):
+        run.simulate(str(tmp_path / "bad"), ["* bad deck", "r1 a 0 1k", "x1 a 0 nosuchcell", ".control", "op",
+                                             ".endc", ".end"])
+
+
+def test_model_without_a_parameter_fails(tmp_path):
+    lines = [line for line in open(os.path.join(HERE, "..", "model", "parameters_tt.txt"))
+             if not line.startswith("loop_tau_s")]
+    path = tmp_path / "parameters.txt"
+    path.write_text("".join(lines))
+    with pytest.raises(run.BenchError):
+        run.run_model(str(tmp_path), str(path), 3.3, 1.8, 10e-6)
+
+
+def test_model_with_a_garbled_parameter_fails(tmp_path):
+    text = open(os.path.join(HERE, "..", "model", "parameters_tt.txt")).read()
+    path = tmp_path / "parameters.txt"
+    path.write_text(text.replace("\nr1_ohm ", "\nr1_ohm x"))
+    with pytest.raises(run.BenchError):
+        run.run_model(str(tmp_path), str(path), 3.3, 1.8, 10e-6)
