@@ -17,13 +17,31 @@ xand    buffered delayed1 vss vss vddl vddl out sky130_fd_sc_hd__and2_1
 
 * CLK goes straight to the bridge: a transistor-level receiver on it costs
 * about 200 time steps at every edge, five times the run time of the macro.
-xbuffer_pd    pd    vss vss vddl vddl pd_l    sky130_fd_sc_hd__buf_2
 xalive        vdda vddl vss alive alive_l     cowbird_level_down
+
+* The sequencer is held in reset by PD or by the supply guard. A missing
+* VDDA reads as not good here, because the down-shifter's input is then low.
+xgood         vdda vddl vss supply_good good_l cowbird_level_down
+xreset        pd good_l vss vss vddl vddl pd_l sky130_fd_sc_hd__or2b_1
 
 * Both thresholds are equal so the bridge never passes an unknown clock,
 * which Icarus would take as an extra rising edge.
 abridge_in    [clk pd_l alive_l] [clk_d pd_d alive_d] bridge_in
 .model bridge_in adc_bridge (in_low=0.8 in_high=0.8 rise_delay=1e-10 fall_delay=1e-10)
+
+* ----------------------------------------------------------------------------
+* Supply guard
+* ----------------------------------------------------------------------------
+* While VDDA or VDDL is low, pd_guard holds both power-downs high and wake,
+* settle and S1 to S4 low on the VDDA side of the shifters.
+
+xguard        vdda vddl vss pd_guard supply_good cowbird_supply_guard
+
+* estimated wire loads, 0.1 fF per um: pd_guard runs past all eight
+* shifters, supply_good and good_l to the reset gate
+cw_pd_guard   pd_guard    vss 30f
+cw_good       supply_good vss 5f
+cw_good_l     good_l      vss 5f
 
 * ----------------------------------------------------------------------------
 * Sequencer RTL
@@ -65,14 +83,15 @@ xmake_s4        s4_x      s4_l      vss vddl cowbird_make_delay
 * ----------------------------------------------------------------------------
 * Level shifters
 * ----------------------------------------------------------------------------
+* pins: supplies, in, set, clear, out, out_b
 
-xshift_pd_buf vdda vddl vss pd_buffer_l pd_buf pd_buf_b cowbird_level_shifter
-xshift_pd     vdda vddl vss pd_core_l pd_a pd_a_b cowbird_level_shifter
-xshift_wake   vdda vddl vss wake_l    wake wake_b cowbird_level_shifter
-xshift_settle vdda vddl vss settle_l  settle settle_b cowbird_level_shifter
-xshift_s1     vdda vddl vss s1_l      s1   s1_b   cowbird_level_shifter
-xshift_s2     vdda vddl vss s2_l      s2   s2_b   cowbird_level_shifter
-xshift_s3     vdda vddl vss s3_l      s3   s3_b   cowbird_level_shifter
-xshift_s4     vdda vddl vss s4_l      s4   s4_b   cowbird_level_shifter
+xshift_pd_buf vdda vddl vss pd_buffer_l pd_guard vss      pd_buf pd_buf_b cowbird_level_shifter
+xshift_pd     vdda vddl vss pd_core_l   pd_guard vss      pd_a   pd_a_b   cowbird_level_shifter
+xshift_wake   vdda vddl vss wake_l      vss      pd_guard wake   wake_b   cowbird_level_shifter
+xshift_settle vdda vddl vss settle_l    vss      pd_guard settle settle_b cowbird_level_shifter
+xshift_s1     vdda vddl vss s1_l        vss      pd_guard s1     s1_b     cowbird_level_shifter
+xshift_s2     vdda vddl vss s2_l        vss      pd_guard s2     s2_b     cowbird_level_shifter
+xshift_s3     vdda vddl vss s3_l        vss      pd_guard s3     s3_b     cowbird_level_shifter
+xshift_s4     vdda vddl vss s4_l        vss      pd_guard s4     s4_b     cowbird_level_shifter
 
 .ends cowbird_control
