@@ -1,0 +1,28 @@
+* ramp_100us: VDDA ramped from 0 in 100 us with PD low
+* ============================================================================
+* ramp_100us.sp    power-up on a 100 us VDDA ramp
+* ============================================================================
+
+.include $ROOT/benches/lib/ramp.spice
+
+.param vdd=3.3 vddl=1.8 ramp=100u
+
+.control
+save v(vdda) v(vref) i(vdda) v(ready) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.alive)
++ v(xdut.xcontrol.supply_good)
+tran 10n 195u 0 20n
+let vdda  = v(vdda)
+let vref  = v(vref)
+let idd   = i(vdda)
+let ready = v(ready)
+let s1    = v(xdut.s1)
+let s2    = v(xdut.s2)
+let s3    = v(xdut.s3)
+let s4    = v(xdut.s4)
+let alive = v(xdut.alive)
+let good  = v(xdut.xcontrol.supply_good)
+set wr_singlescale
+set wr_vecnames
+wrdata ramp_100us.txt vdda vref idd ready s1 s2 s3 s4 alive good
+.endc
+.end

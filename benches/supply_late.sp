@@ -1,0 +1,43 @@
+* supply_late: VDDA up with VDDL absent, then VDDL 100 us late, PD low
+* ============================================================================
+* supply_late.sp    supply order: VDDL missing, then late
+* ============================================================================
+
+.include $ROOT/spice/cowbird_bandgap.spice
+
+.param vdd=3.3 vddl=1.8
+
+vdda  vdda   0 pwl(0 0 1u 0 11u {vdd})
+vddl  vddl   0 pwl(0 0 100u 0 110u {vddl})
+
+* The clock comes from the bench and runs while VDDL is absent.
+vclk  clk_in 0 pulse(0 {vddl} 0.5u 5n 5n 495n 1u)
+rclk  clk_in clk 1k
+vpd   pd_in  0 0
+rpd   pd_in  pd 1k
+
+xdut  vdda vddl 0 clk pd vref ready cowbird_bandgap
+
+* DAC load
+cload vref 0 2p
+
+.control
+save v(vdda) v(vddl) v(vref) i(vdda) v(ready) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.alive)
++ v(xdut.xcontrol.supply_good)
+tran 10n 190u 0 20n
+let vdda  = v(vdda)
+let vddl  = v(vddl)
+let vref  = v(vref)
+let idd   = i(vdda)
+let ready = v(ready)
+let s1    = v(xdut.s1)
+let s2    = v(xdut.s2)
+let s3    = v(xdut.s3)
+let s4    = v(xdut.s4)
+let alive = v(xdut.alive)
+let good  = v(xdut.xcontrol.supply_good)
+set wr_singlescale
+set wr_vecnames
+wrdata supply_late.txt vdda vddl vref idd ready s1 s2 s3 s4 alive good
+.endc
+.end
