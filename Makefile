@@ -66,7 +66,7 @@ clean:
 # ----------------------------------------------------------------------------
 # Each target installs what it needs first, so both work on a fresh machine.
 
-.PHONY: setup main test deadband ngstep ota-margin signoff crossings mismatch tolerances
+.PHONY: setup main test deadband ngstep ota-margin signoff crossings mismatch tolerances ramps
 
 setup:
 	tools/setup.sh
@@ -109,6 +109,18 @@ mismatch: setup all
 	benches/mismatch/shares.sh 100 2
 	signoff sim signoff/bandgap.toml tran --corner ff_hot --at temp=-40 --at vdd=3.6 --samples 16 -j 4 \
 	    --out $(BUILD)/mismatch/wake_ff_cold
+
+# ----------------------------------------------------------------------------
+# Supply ramps
+# ----------------------------------------------------------------------------
+# The 1 ms VDDA ramp at ss_cold and ff_hot, about 20 minutes a run on one
+# thread, recorded in doc/supply_guard.rst
+
+ramps: setup all
+	signoff sim signoff/bandgap.toml ramp_1ms --corner ss_cold --at temp=-40 --samples 0 -j 1 \
+	    --out $(BUILD)/ramps/ss_cold
+	signoff sim signoff/bandgap.toml ramp_1ms --corner ff_hot --at temp=125 --samples 0 -j 1 \
+	    --out $(BUILD)/ramps/ff_hot
 
 # ----------------------------------------------------------------------------
 # Sequencer

@@ -92,8 +92,8 @@ def test_vref_missing_either_sign(tmp_path):
 
 def test_switch_missing_takes_the_highest_gate(tmp_path):
     first = order_run()
-    first["s1"] = np.where((TIME > 50e-6) & (TIME < 60e-6), 0.7, 0.0)
-    first["s3"] = np.where((TIME > 50e-6) & (TIME < 60e-6), 0.3, 0.0)
+    first["s1"] = np.where((TIME > 70e-6) & (TIME < 80e-6), 0.7, 0.0)
+    first["s3"] = np.where((TIME > 70e-6) & (TIME < 80e-6), 0.3, 0.0)
     second = order_run()
     second["s1"] = first["s3"]
     second["s3"] = first["s1"]
@@ -104,9 +104,10 @@ def test_switch_missing_takes_the_highest_gate(tmp_path):
 def test_ramp_known_answer(tmp_path):
     wave = order_run()
     wave["vdda"] = np.clip(TIME / 100e-6, 0, 1) * VDDA
-    wave["good"] = np.where(TIME > 80e-6, wave["vdda"], 0.0)
+    wave["good"] = np.where((TIME > 80e-6) | ((TIME > 20e-6) & (TIME < 21e-6)), wave["vdda"], 0.0)
     wave["alive"] = np.where((TIME > 30e-6) & (TIME < 40e-6), wave["vdda"], 0.0)
     found = supply.ramp_figures(write(tmp_path / "run.txt", wave), VDDA, VDDL)
+    # the twitch at 20 us, with VDDA at 0.66 V, is not the release
     assert found["vdda_good_v"] == pytest.approx(0.8 * VDDA, rel=0.01)
     # alive above VDDL / 2 from 30 us to 40 us, with VDDA at 1 to 1.3 V
     assert found["alive_early_us"] == pytest.approx(10.0, abs=0.05)

@@ -87,16 +87,17 @@ def order_figures(path, missing, back, vdda, vddl):
         raise MeasureError("the missing window and the return of VDDL must lie in the run, in order")
     if window_max(time, wave["vddl"], start, end) > 0.1 * vddl:
         raise MeasureError("VDDL is not missing in the window given")
-    # The second half of the window is taken for VREF and IDD, after VREF
-    # has been pulled down.
+    # The figures of the missing window take its second half: the guard
+    # asserts about 1 us after VDDL falls, and VREF then takes a few more to
+    # fall to ground.
     settled = (start + end) / 2
     vref = final_vref(time, wave, vdda)
     lead, follow = ready_lead(time, wave, vref, back, vddl / 2)
     return {
         "idd_missing_ua": -1e6 * average(time, wave["idd"], settled, end),
         "vref_missing_mv": 1e3 * window_max(time, np.abs(wave["vref"]), settled, end),
-        "ready_missing_v": window_max(time, np.abs(wave["ready"]), start, end),
-        "switch_missing_v": max(window_max(time, np.abs(wave[name]), start, end) for name in SWITCHES),
+        "ready_missing_v": window_max(time, np.abs(wave["ready"]), settled, end),
+        "switch_missing_v": max(window_max(time, np.abs(wave[name]), settled, end) for name in SWITCHES),
         "overlap_ns": 1e9 * overlap(time, wave),
         "vref_v": vref,
         "vref_peak_v": window_max(time, wave["vref"], back, time[-1]),
@@ -109,11 +110,12 @@ def ramp_figures(path, vdda, vddl):
     """Figures of a run in which VDDA ramps up from 0 with PD low."""
     wave = read_wrdata(path, ["vdda", "vref", "ready", "alive", "good"] + SWITCHES)
     time = wave["time"]
+    # Below about 1 V of VDDA no device conducts and supply_good can twitch,
+    # so the release is the last rise, after which the guard stays released.
     releases = crossings(time, wave["good"] - wave["vdda"] / 2, 0.0, rising=True)
-    releases = releases[np.interp(releases, time, wave["vdda"]) > 0.5]
-    if len(releases) == 0:
-        raise MeasureError("supply_good never rises")
-    release = releases[0]
+    if len(releases) == 0 or wave["good"][-1] < wave["vdda"][-1] / 2:
+        raise MeasureError("supply_good does not rise and stay high")
+    release = releases[-1]
     # alive counts as high where the down-shifter would read it so
     alive_high = (wave["alive"] > vddl / 2) & (time < release)
     steps = np.diff(time)
