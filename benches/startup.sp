@@ -21,7 +21,7 @@ cload vref 0 2p
 
 .control
 save v(vref) i(vdda) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.s4) v(pd) v(xdut.xcore.out) v(xdut.xcore.ng) v(xdut.vbg) v(xdut.xcore.top) v(ready)
-+ v(xdut.s2) v(xdut.s3)
++ v(xdut.s2) v(xdut.s3) v(xdut.alive) v(xdut.xcontrol.supply_good)
 tran 10n 140u 0 20n
 meas tran ready_end_v find v(ready) at=139u
 meas tran ready_rise when v(ready)=0.8 rise=1
@@ -39,8 +39,10 @@ let s2     = v(xdut.s2)
 let s3     = v(xdut.s3)
 let ready  = v(ready)
 let ng     = v(xdut.xcore.ng)
+let alive  = v(xdut.alive)
+let good   = v(xdut.xcontrol.supply_good)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt vref idd offset s4 pd outng vbg top s2 s3 ready ng
+wrdata startup.txt vref idd offset s4 pd outng vbg top s2 s3 ready ng alive good
 .endc
 .end
