@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {cowbird_supply_guard    VDDA-good and VDDL-good detector} -200 -420 0 0 0.6 0.6 {}
-T {pd_guard is high, and supply_good low, while VDDA is below about 2.9 V (ss, -40 C) to 2.1 V (ff, 125 C) or VDDL below
-about 1.3 to 1.0 V. It drives set or clear of every level shifter and, down-shifted, holds the sequencer in reset.
-It releases about 5 us after both supplies are good and asserts within about 1 us. Every device is 5 V except none,
-and every current comes from the one 16-device stack, so the cell draws about 0.1 uA from VDDA at any corner.} -200 -360 0 0 0.3 0.3 {}
+T {pd_guard is high, and supply_good low, while VDDA is below 2.85 V (ss, -40 C) to 2.06 V (ff, 125 C) or VDDL below
+1.24 to 1.03 V. It drives set or clear of every level shifter and, down-shifted, holds the sequencer in reset.
+It asserts about 1 us after a supply falls and releases 5 to 15 us after both are good. Every current comes from
+the one stack: at most 0.16 uA from VDDA at any corner at 3.6 V. Branch currents at tt, 3.3 V, 27 C.} -200 -360 0 0 0.3 0.3 {}
 T {Bias} -200 -140 0 0 0.45 0.45 {layer=4}
 T {VDDA comparator} 260 -140 0 0 0.45 0.45 {layer=4}
 T {VDDL comparator} 860 -140 0 0 0.45 0.45 {layer=4}
@@ -24,8 +24,8 @@ N 20 -30 20 -70 {lab=vdda}
 C {lab_pin.sym} 20 -70 0 1 {name=l0 sig_type=std_logic lab=vdda}
 T {MPT1 to MPT16 0.42/20 in series, gates on c1:
 a 15 to 30 MOhm source for the two diodes,
-30 to 60 nA from 3.0 to 3.6 V at every corner} 90 -90 0 0 0.22 0.22 {layer=8}
-T {45 nA} 90 600 0 0 0.25 0.25 {layer=7}
+20 to 60 nA from 3.0 to 3.6 V at every corner} 90 -90 0 0 0.22 0.22 {layer=8}
+T {35 nA} 90 600 0 0 0.25 0.25 {layer=7}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MPT1
 W=0.42
 L=20
@@ -405,7 +405,7 @@ N 320 470 320 500 {lab=vss}
 C {lab_pin.sym} 320 500 0 1 {name=l19 sig_type=std_logic lab=vss}
 T {MNFS2, MNFS1 in series:
 half the diode current} 240 520 0 0 0.22 0.22 {layer=8}
-T {20 nA} 240 580 0 0 0.25 0.25 {layer=7}
+T {17 nA} 240 580 0 0 0.25 0.25 {layer=7}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 100 0 0 {name=MPS
 W=0.42
 L=8
@@ -504,7 +504,7 @@ N 520 440 550 440 {lab=vss}
 C {lab_pin.sym} 550 440 0 1 {name=l32 sig_type=std_logic lab=vss}
 N 520 470 520 500 {lab=vss}
 C {lab_pin.sym} 520 500 0 1 {name=l33 sig_type=std_logic lab=vss}
-T {20 nA} 560 580 0 0 0.25 0.25 {layer=7}
+T {17 nA} 560 580 0 0 0.25 0.25 {layer=7}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 100 0 0 {name=MPL
 W=0.42
 L=20
@@ -518,7 +518,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 T {MPL 0.42/20 from VDDL: k rises once
-VDDL passes its threshold at 20 nA} 840 -60 0 0 0.22 0.22 {layer=8}
+VDDL passes its threshold at 17 nA} 840 -60 0 0 0.22 0.22 {layer=8}
 N 920 70 920 40 {lab=vddl}
 C {lab_pin.sym} 920 40 0 1 {name=l34 sig_type=std_logic lab=vddl}
 N 880 100 840 100 {lab=vss}
@@ -602,7 +602,7 @@ N 920 440 950 440 {lab=vss}
 C {lab_pin.sym} 950 440 0 1 {name=l46 sig_type=std_logic lab=vss}
 N 920 470 920 500 {lab=vss}
 C {lab_pin.sym} 920 500 0 1 {name=l47 sig_type=std_logic lab=vss}
-T {20 nA from VDDL} 840 580 0 0 0.25 0.25 {layer=7}
+T {17 nA from VDDL} 840 580 0 0 0.25 0.25 {layer=7}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 100 0 0 {name=MPQ
 W=0.42
 L=20
@@ -649,7 +649,7 @@ N 1220 320 1250 320 {lab=vss}
 C {lab_pin.sym} 1250 320 0 1 {name=l53 sig_type=std_logic lab=vss}
 N 1220 350 1220 380 {lab=vss}
 C {lab_pin.sym} 1220 380 0 1 {name=l54 sig_type=std_logic lab=vss}
-T {10 nA} 1160 460 0 0 0.25 0.25 {layer=7}
+T {8 nA} 1160 460 0 0 0.25 0.25 {layer=7}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 100 0 0 {name=MPB
 W=0.42
 L=20
@@ -746,7 +746,7 @@ N 1420 710 1420 740 {lab=vss}
 C {lab_pin.sym} 1420 740 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {MNB4 to MNB1 in series:
 a quarter of the diode current} 1480 660 0 0 0.22 0.22 {layer=8}
-T {10 nA} 1480 560 0 0 0.25 0.25 {layer=7}
+T {8 nA} 1480 560 0 0 0.25 0.25 {layer=7}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 100 0 0 {name=MQBP
 W=0.42
 L=1
@@ -987,7 +987,7 @@ C {lab_pin.sym} 2570 460 0 1 {name=l100 sig_type=std_logic lab=vss}
 N 2540 490 2540 520 {lab=vss}
 C {lab_pin.sym} 2540 520 0 1 {name=l101 sig_type=std_logic lab=vss}
 T {MHS2, MHS1: h falls at about
-20 nA, so supply_good rises
+17 nA, so supply_good rises
 about 5 us after the last fault} 2460 560 0 0 0.22 0.22 {layer=8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2680 100 0 0 {name=CH model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 N 2680 70 2680 40 {lab=vdda}
