@@ -209,6 +209,10 @@ start-up's pull-down of alive, so the row alive_early_ramp_1us is not met
 there. The sequencer is held in reset throughout, and the fix belongs to the
 start-up cell.
 
+On the startup bench at ss_cold, -40 C, alive falls for 0.9 us at 49.7 us,
+just after the wake zero, and the sequencer runs the wake once more. READY
+still follows VREF, by 6.2 us. The guard released once, at 37.8 us.
+
 The startup bench (20 us ramp) now peaks at 1.0483 V at ss_cold, -40 C and 1.0524 V at ff_hot, 125 C, against 1.24
 to 1.47 V before the guard.
 
