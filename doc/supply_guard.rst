@@ -217,4 +217,9 @@ The startup bench (20 us ramp) now peaks at 1.0483 V at ss_cold, -40 C and 1.052
 to 1.47 V before the guard.
 
 The 1 ms ramp is a make target outside CI (``make ramps``), because a run
-takes about 20 minutes. It was not run for this record.
+takes about 20 minutes. It was run at ff_hot, 125 C only, the corner where
+the guard releases lowest, by ``signoff sim signoff/bandgap.toml ramp_1ms
+--corner ff_hot --at temp=125 --samples 0 -j 1`` on the tree of commit
+94ee72c. The guard released at 2.06 V, alive was never high before it, no
+switches overlapped, VREF peaked at 1.0472 V and READY followed VREF into
+its band by 4.06 us. The ss_cold run was not made.
