@@ -20,7 +20,7 @@ cd "$root" || exit 1
 mkdir -p "$out"
 
 cells="cowbird_core_mirror cowbird_pnp_array cowbird_res_array cowbird_hold cowbird_ota cowbird_az_switch
-cowbird_startup cowbird_buffer cowbird_level_shifter cowbird_level_down"
+cowbird_startup cowbird_buffer cowbird_level_shifter cowbird_level_down cowbird_supply_guard"
 
 # block name, then its cells
 blocks="pnp_array cowbird_pnp_array

@@ -17,14 +17,14 @@ vddl  vddl 0 {vddl}
 * Level shifters, core, buffer and load
 * ----------------------------------------------------------------------------
 
-xshift_pd_buf vdda vddl 0 pd_buffer_l pd_buf pd_buf_b cowbird_level_shifter
-xshift_pd     vdda vddl 0 pd_core_l   pd_a   pd_a_b   cowbird_level_shifter
-xshift_wake   vdda vddl 0 wake_l      wake   wake_b   cowbird_level_shifter
-xshift_settle vdda vddl 0 settle_l    settle settle_b cowbird_level_shifter
-xshift_s1     vdda vddl 0 s1_l        s1     s1_b     cowbird_level_shifter
-xshift_s2     vdda vddl 0 s2_l        s2     s2_b     cowbird_level_shifter
-xshift_s3     vdda vddl 0 s3_l        s3     s3_b     cowbird_level_shifter
-xshift_s4     vdda vddl 0 s4_l        s4     s4_b     cowbird_level_shifter
+xshift_pd_buf vdda vddl 0 pd_buffer_l 0 0 pd_buf pd_buf_b cowbird_level_shifter
+xshift_pd     vdda vddl 0 pd_core_l   0 0 pd_a   pd_a_b   cowbird_level_shifter
+xshift_wake   vdda vddl 0 wake_l      0 0 wake   wake_b   cowbird_level_shifter
+xshift_settle vdda vddl 0 settle_l    0 0 settle settle_b cowbird_level_shifter
+xshift_s1     vdda vddl 0 s1_l        0 0 s1     s1_b     cowbird_level_shifter
+xshift_s2     vdda vddl 0 s2_l        0 0 s2     s2_b     cowbird_level_shifter
+xshift_s3     vdda vddl 0 s3_l        0 0 s3     s3_b     cowbird_level_shifter
+xshift_s4     vdda vddl 0 s4_l        0 0 s4     s4_b     cowbird_level_shifter
 
 xalive  vdda vddl 0 alive alive_l cowbird_level_down
 xcore   vdda 0 pd_a pd_a_b wake settle_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vbg alive nbias cowbird_bandgap_core
