@@ -113,16 +113,27 @@ The table follows the numbering of the review.
      - PD high while VDDL rises (datasheet); alive reaches the sequencer
        through a down-shifter, gates READY and restarts the wake sequence
        when it falls.
-     - seq.unknown_outputs (Icarus reset test) is 0. The startup bench
-       (20 us ramp) meets its row at every corner, but alive reads high
-       while VDDA ramps, so the first zero is wasted. The 1 us and 1 ms
-       ramps and READY against VREF are pending.
+     - seq.unknown_outputs (Icarus reset test) is 0. The supply guard
+       holds the macro in power-down until VDDA is good (2.32 to 2.85 V at
+       ss_cold, 1.78 to 2.06 V at ff_hot). The ramp_1us and ramp_100us
+       benches meet their READY, peak and overlap rows at ss_cold and
+       ff_hot (READY after VREF by 5.2 to 6.2 us, VREF peaks 1.048 to
+       1.053 V), and the 1 ms ramp (``make ramps``) at ff_hot. On the 1 us
+       ramp at ss_cold alive still reads 0.85 V for 38 ns before the guard
+       can act, and a VDDA sag to about 1.8 V at ff, 125 C is not caught;
+       both stay in signoff/pending.
    * - 9
      - With VDDL absent or late, the level shifters can close every
        switch at once.
      - medium
-     - supply_guard in the VDDA domain.
-     - Not built; pending.
+     - supply_guard in the VDDA domain forces pd_a and pd_buf high and
+       every phase low through set and clear inputs of the level shifters,
+       and holds the sequencer in reset, while VDDL is below about 1 V or
+       VDDA is not good. It draws 0.11 to 0.16 uA from VDDA.
+     - guard bench (thresholds and current at each corner); supply_late
+       and supply_dip at ss_cold and ff_hot: no two switches closed
+       together, IDD 0.04 to 0.41 uA and VREF at VSS while VDDL is
+       missing; pd.idd_pd_ua with VDDL at 0 (0.37 uA at ff_hot).
    * - 10
      - The noise estimate leaves out the sampled kT/C of C_os.
      - low
@@ -140,7 +151,10 @@ The table follows the numbering of the review.
      - Each planted fault is chosen to trip a row.
      - The model-visible circuit slip is one output-leg device of the core
        mirror at W = 16 instead of 12: VREF 1.205 V at tt (tran, function
-       row). The other planted faults are listed in section 3.
+       row). The other three are the lost OTA cascode bias (ota_gain),
+       an emitter via of the pnp array left out (LVS) and S3 closing one
+       cycle early into the zero gap (seq_bench), each a [[fault]] entry
+       of signoff/bandgap.toml.
 
 2 Cases from a second reading
 -----------------------------
@@ -258,10 +272,13 @@ commit 92664c3, unless the entry names another run.
      - The irregular leaf cells were typed out by a script as grids of
        devices with fixed junction areas.
      - medium
-     - ota and az_switch are drawn by hand in xschem with the kit's
-       junction expressions and are the LVS source of their layouts. The
-       other irregular cells follow with the datasheet.
-     - Every locked row, with ota and az_switch extracted.
+     - Every irregular cell (ota, az_switch, buffer, startup,
+       core_mirror, hold, the level shifters and the supply guard) is
+       drawn by hand in xschem with the kit's junction expressions; ota
+       and az_switch are the LVS source of their layouts. Only the two
+       arrays stay with their scripts.
+     - Every locked row. The redrawn buffer, startup, core_mirror and hold
+       netlist device for device as their generated versions did.
    * - R8
      - READY rose 1.9 to 4.1 us before VREF was in its band at 125 C, and
        about 29 us early on a slow VDDA ramp, because the wake count ran on
@@ -320,9 +337,10 @@ what was done.
      - On VDDA ramps with PD low, READY was high with VDDA at 1.3 V and
        VREF at 0, and VREF overshot to 1.19 to 1.31 V.
      - high
-     - A VDDA-good detector that holds the sequencer in power-down; it
-       comes with the supply guard.
-     - Pending (review_8_ramps, supply_guard), with the figures.
+     - The supply guard's VDDA-good detector holds the sequencer in
+       power-down while VDDA ramps.
+     - ramp_1us and ramp_100us rows (finding 8); the startup bench's
+       20 us ramp now peaks at 1.048 to 1.052 V.
    * - W5
      - The buffer's held-off state coupled into vbg on release (-0.58 V)
        and on PD assertion (+1.46 V), and VREF went to -0.15 V.
@@ -348,8 +366,10 @@ what was done.
    * - W8
      - Without VDDL, the wake and settle level shifters can come up high.
      - low
-     - The supply guard must force them low too.
-     - Pending with the supply guard.
+     - The supply guard clears the wake and settle shifters with the
+       switch phases.
+     - supply_late and supply_dip: no switch gate above ground while VDDL
+       is missing.
 
 5 Residual offset budget
 ------------------------
