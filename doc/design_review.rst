@@ -118,10 +118,11 @@ The table follows the numbering of the review.
        ss_cold, 1.78 to 2.06 V at ff_hot). The ramp_1us and ramp_100us
        benches meet their READY, peak and overlap rows at ss_cold and
        ff_hot (READY after VREF by 5.2 to 6.2 us, VREF peaks 1.048 to
-       1.053 V), and the 1 ms ramp (``make ramps``) at ff_hot. On the 1 us
-       ramp at ss_cold alive still reads 0.85 V for 38 ns before the guard
-       can act, and a VDDA sag to about 1.8 V at ff, 125 C is not caught;
-       both stay in signoff/pending.
+       1.053 V), and the 1 ms ramp (``make ramps``) at ff_hot. The guard
+       also holds alive low from about 1 V of VDDA, before the level
+       shifters can act: on the 1 us ramp at ss_cold alive stays below
+       0.73 V, against 0.85 V for 38 ns without it. A VDDA sag to about
+       1.8 V at ff, 125 C is not caught and stays in signoff/pending.
    * - 9
      - With VDDL absent or late, the level shifters can close every
        switch at once.

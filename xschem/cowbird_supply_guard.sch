@@ -1248,3 +1248,29 @@ C {lab_pin.sym} 2840 1050 0 1 {name=l151 sig_type=std_logic lab=vss}
 T {c1 runs to every sink of the cell, about 200 um; cf, pb and pd_guard about 50 um;
 the others about 20 um; 0.1 fF per um} 1700 1100 0 0 0.22 0.22 {layer=8}
 C {lab_pin.sym} 50 1200 0 1 {name=l7 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4000 220 0 0 {name=MGA
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 4020 190 4020 160 {lab=alive}
+C {lab_pin.sym} 4020 160 0 1 {name=l152 sig_type=std_logic lab=alive}
+N 3980 220 3960 220 {lab=pd_guard}
+C {lab_pin.sym} 3960 220 0 0 {name=l153 sig_type=std_logic lab=pd_guard}
+N 4020 250 4020 280 {lab=vss}
+C {lab_pin.sym} 4020 280 0 1 {name=l154 sig_type=std_logic lab=vss}
+N 4020 220 4050 220 {lab=vss}
+C {lab_pin.sym} 4050 220 0 1 {name=l155 sig_type=std_logic lab=vss}
+T {MGA 4/0.5: holds the start-up's alive
+low while the guard holds the macro,
+from about 1 V of VDDA, before the level
+shifters can pull the start-up's own
+alive pull-down on} 3940 320 0 0 0.22 0.22 {layer=8}
+C {iopin.sym} 3560 560 0 0 {name=p5 lab=alive}

@@ -25,3 +25,6 @@ T {pd_guard} 55 -5 0 1 0.15 0.15 {}
 L 7 60 20 80 20 {}
 B 5 77.5 17.5 82.5 22.5 {name=supply_good dir=out pinnumber=5}
 T {supply_good} 55 15 0 1 0.15 0.15 {}
+L 7 -60 60 -80 60 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=alive dir=inout pinnumber=6}
+T {alive} -55 55 0 0 0.15 0.15 {}
