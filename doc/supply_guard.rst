@@ -52,6 +52,9 @@ The cell has the following ports.
    * - supply_good
      - output
      - complement of pd_guard, to the down-shifter of the sequencer reset
+   * - alive
+     - inout
+     - the start-up's alive, pulled to VSS while pd_guard is high
 
 The level shifters have two inputs more than before, set and clear, which
 force the output high or low through 2/0.5 NMOS devices on the latch nodes.
@@ -186,7 +189,7 @@ up. The next table gives their figures.
      - 2.38
    * - alive high before release (us)
      - 0
-     - 0.038 (not met)
+     - 0 (0.038 before MGA)
      - 0
      - 0
      - 0
@@ -203,11 +206,11 @@ up. The next table gives their figures.
      - 1.0483
      - 1.0522
 
-On the 1 us ramp at ss_cold alive follows VDDA through its load to 0.85 V
-for 38 ns at 1.3 V of VDDA, before the guard's outputs can turn on the
-start-up's pull-down of alive, so the row alive_early_ramp_1us is not met
-there. The sequencer is held in reset throughout, and the fix belongs to the
-start-up cell.
+On the 1 us ramp at ss_cold alive followed VDDA through its load to 0.85 V
+for 38 ns at 1.3 V of VDDA, before the level shifters could turn on the
+start-up's pull-down of alive. MGA (4/0.5), driven by pd_guard itself,
+now holds alive low from about 1 V of VDDA, and alive stays below 0.73 V
+there (signoff sim of ramp_1us at ss_cold after the change).
 
 On the startup bench at ss_cold, -40 C, alive falls for 0.9 us at 49.7 us,
 just after the wake zero, and the sequencer runs the wake once more. READY
