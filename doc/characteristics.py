@@ -50,6 +50,10 @@ ENTRIES = [
      None, CORE),
     ("Switch gap, S3 to S2", "break before make, 1.0 V of gate", "ns", "gap_s3_s2", ("tran/tt/post.log", "gap_s3_s2_ns"),
      None, CORE),
+    ("Supply guard current", "VDDA 3.0 to 3.6 V, -40 to 125 C", "uA", None, None, "guard_idd", "schematic"),
+    ("Supply current, VDDL missing", "VDDA up, VDDL at 0", "uA", None, None, "idd_vddl_late", CORE),
+    ("VREF, VDDL missing", "VDDA up, VDDL at 0", "mV", None, None, "vref_vddl_late", CORE),
+    ("Highest VREF after a VDDA ramp", "1 us and 100 us ramps, PD low", "V", None, None, ("peak_ramp_1us", "peak_ramp_100us"), CORE),
     ("Supply rejection (stretch)", "1 MHz, amplify phase", "dB", "psrr", ("psrr/tt/run.log", "psrr_db"), None, CORE),
     ("Output noise (stretch)", "10 kHz, estimate", "uV/rtHz", None, ("noise/tt/run.log", "vn_uv"), "noise", CORE),
     ("Model against transistors", "VREF, magnitude of difference", "mV", None, None, "model", "model and core extracted"),
@@ -82,10 +86,14 @@ def read_values(path):
     return values
 
 
-def extreme(values, row, pick):
-    if row not in values:
-        raise TableError(f"row {row} has no value in the run")
-    return pick(values[row])
+def extreme(values, rows, pick):
+    """pick over every value of one row or of a tuple of rows."""
+    found = []
+    for row in (rows,) if isinstance(rows, str) else rows:
+        if row not in values:
+            raise TableError(f"row {row} has no value in the run")
+        found += values[row]
+    return pick(found)
 
 
 def read_printed(path, name):

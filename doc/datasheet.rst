@@ -38,6 +38,7 @@ The block diagram shows the signal path and the control path.
 
    CLK, PD ─► sequencer (VDDL) ─► level shifters ─► pd, S1 to S4 (VDDA)
    alive ─► down-shifter ─► sequencer ─► READY
+   VDDA, VDDL ─► supply guard ─► set and clear of the level shifters, sequencer reset
 
 The leg current is VT ln 8 / R1 + VBE / R2, flat in temperature for R2/R1
 near 10.4, and the tap gives VREF = R3b (VT ln 8 / R1 + VBE1 / R2). In the
@@ -68,7 +69,8 @@ The macro has seven pins.
      - supply
      -
      - 1.62 to 1.98 V
-     - logic supply of the sequencer and level shifters
+     - logic supply of the sequencer and level shifters; either supply may
+       come up first
    * - VSS
      - ground
      -
@@ -162,7 +164,8 @@ mismatch`` (200 fixed seeds at tt, commit 0bc55c9).
 ========================
 
 PD high resets the sequencer at once, opens every switch, pulls the mirror
-gate pg to VDDA and ng, vbg and VREF to VSS. The wake-up after PD falls
+gate pg to VDDA and ng, vbg and VREF to VSS. The supply guard does the same
+while a supply is low (section 6). The wake-up after PD falls
 runs on the rising edges of CLK as the table gives.
 
 .. list-table::
@@ -208,10 +211,47 @@ READY.
 6 Supply order
 ==============
 
-VDDA and VDDL may rise in either order, with PD high while VDDL rises.
-The sequencer has no power-on reset of its own, so PD must be high for at
-least two clock cycles after VDDL is within its range, and is released
-only then.
+VDDA and VDDL may come up in either order, and PD may be low while they
+do. A supply guard in the VDDA domain holds the macro in power-down while
+VDDA is below its good level or VDDL is below about 1 V: it forces both
+power-downs high and every switch open on the VDDA side of the level
+shifters, pulls alive low, and holds the sequencer in reset through a
+down-shifted flag combined with PD. The guard lets go 5 to 15 us after both
+supplies are good, and the macro then wakes as it does after PD. A dip of
+either supply during operation puts the macro back into power-down, and
+READY falls. The guard draws at most 0.16 uA from VDDA and about 20 nA
+from VDDL.
+
+The thresholds follow the guard bench (schematic, each corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Threshold
+     - tt, 27 C
+     - ss, -40 C
+     - ff, 125 C
+   * - VDDA good, rising (V)
+     - 2.53
+     - 2.85
+     - 2.06
+   * - VDDA low, falling (V)
+     - 2.32
+     - 2.68
+     - 1.78
+   * - VDDL good, rising (V)
+     - 1.15
+     - 1.24
+     - 1.03
+   * - VDDL low, falling (V)
+     - 1.02
+     - 1.13
+     - 0.86
+
+Because the VDDA thresholds are made of device thresholds, they fall with
+temperature. A VDDA sag to about 1.8 V at ff and 125 C is therefore not
+caught, and VDDA must stay within its range while the macro runs.
 
 7 Application notes
 ===================

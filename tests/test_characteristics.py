@@ -39,6 +39,14 @@ def test_max_and_min_in_both_orders(tmp_path, wake, margins):
     assert table[1][2:5] == ("52.7", "", "")
 
 
+def test_worst_over_two_rows():
+    values = {"peak_1us": [1.048, 1.052], "peak_100us": [1.050]}
+    assert characteristics.extreme(values, ("peak_1us", "peak_100us"), max) == 1.052
+    assert characteristics.extreme(values, ("peak_100us", "peak_1us"), min) == 1.048
+    with pytest.raises(TableError):
+        characteristics.extreme(values, ("peak_1us", "peak_1ms"), max)
+
+
 def test_voltage_keeps_four_decimals():
     assert characteristics.number(1.05021, "V") == "1.0502"
 
