@@ -151,8 +151,8 @@ The table follows the numbering of the review.
      - low
      - Each planted fault is chosen to trip a row.
      - The model-visible circuit slip is one output-leg device of the core
-       mirror at W = 16 instead of 12: VREF 1.205 V at tt (tran, function
-       row). The other three are the lost OTA cascode bias (ota_gain),
+       mirror at W = 16 instead of 12: VREF 1.205 V at tt (tran,
+       function_typ row). The other three are the lost OTA cascode bias (ota_gain),
        an emitter via of the pnp array left out (LVS) and S3 closing one
        cycle early into the zero gap (seq_bench), each a [[fault]] entry
        of signoff/bandgap.toml.
