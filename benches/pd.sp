@@ -9,6 +9,8 @@
 
 vpd   pd_in  0 pwl(0 0 10n {vddl} 2u {vddl} 2.005u 0 40u 0 40.005u {vddl})
 
+* KLU: the same figures in about a fifth less time
+.options klu
 .control
 save v(vref) i(vdda)
 tran 10n 100u 0 20n

@@ -19,6 +19,8 @@ xdut  vdda vddl 0 clk pd vref ready cowbird_bandgap
 * DAC load
 cload vref 0 2p
 
+* KLU: the same figures in about a fifth less time
+.options klu
 .control
 save v(vref) i(vdda) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.s4) v(pd) v(xdut.xcore.out) v(xdut.xcore.ng) v(xdut.vbg) v(xdut.xcore.top) v(ready)
 + v(xdut.s2) v(xdut.s3) v(xdut.alive) v(xdut.xcontrol.supply_good)

@@ -21,6 +21,8 @@ xdut  vdda vddl 0 clk pd vref ready cowbird_bandgap
 * DAC load
 cload vref 0 2p
 
+* KLU: the same figures in about a fifth less time
+.options klu
 .control
 save v(vdda) v(vddl) v(vref) i(vdda) v(ready) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.alive)
 + v(xdut.xcontrol.supply_good)

@@ -12,6 +12,8 @@
 
 vpd   pd_in  0 pwl(0 0 10n {vddl} 2u {vddl} 2.005u 0)
 
+* KLU: the same figures in about a fifth less time
+.options klu
 .control
 save v(vref) i(vdda) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.s4) v(pd) v(xdut.xcore.out) v(xdut.xcore.ng) v(xdut.vbg) v(xdut.xcore.top)
 + v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.alive) v(ready)

@@ -53,6 +53,8 @@ cw_s4_b     s4_b     0 20f
 * Phase sources
 * ----------------------------------------------------------------------------
 
+* KLU: the same figures in about a fifth less time
+.options klu
 .control
 save v(vbg) v(vref) v(xcore.a) v(xcore.b) v(xcore.ng) v(alive) v(pd_a) v(pd_buf) v(s1) v(s4)
 tran 10n 115u 0 20n

@@ -225,5 +225,10 @@ Longer runs are make targets, and their records are in doc/.
 | `make ota-margin` | the error amplifier's device margins, from the schematic | |
 | `make deadband` | the dead band of the core at -40, 27 and 125 C | design review, finding 1 |
 | `make ngstep` | gain from ng to VREF | design review, finding 2 |
+| `make deadwake` | the amplify-phase loop started in its dead band with +0.3 and -0.3 mV of residual, at three corners | design review, finding 1 |
+| `make loopstep` | the reference loop's step overshoot at tt against its phase margin | design review, finding 6 |
+| `make ramps` | the whole macro on a 1 ms VDDA ramp with PD low | doc/supply_guard.rst |
+| `make model-parameters`, `make model-records` | the model bench at each corner, then 10 ms of PD cycling and the ripple spectrum on the real-number model | doc/model.rst |
+| `make datasheet`, `make schematic-png` | the datasheet's plots and characteristics table from a sign-off run folder, and its schematic pictures | doc/datasheet.rst |
 | `make layout-png` | the layout pictures, from the built GDS | section 5 |
 | `make flow` | the sequencer through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners (`make flow-png` also draws it) | Sequencer through the OpenROAD flow |
