@@ -475,3 +475,11 @@ reltol 1e-3 took 1.7 min against 3.2 min at 1e-4 and 9.8 min at 1e-5 on
 one thread of a loaded machine, so sign-off now runs at 1e-3. The .op and
 .ac benches (ota, stab, psrr, noise) gave the same figures to five digits
 at 1e-3 and 1e-4 at tt.
+
+The whole-macro decks (tran, startup, pd, the supply-order and ramp
+benches and the model's block run) use ngspice's KLU sparse solver. The
+tran bench at tt, 27 C, 3.3 V (core extracted, at commit 62a5e07 with the
+option added) gave the same figures to four digits with and without it
+(ripple 0.25067 and 0.25064 mV, offset 0.06274 and 0.06272 mV, wake-up
+15.082 us both) in 189 s against 231 s, both runs beside a CI run. KLU
+breaks .noise, so the fixed-phase decks keep the default solver.
