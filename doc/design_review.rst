@@ -478,7 +478,7 @@ at 1e-3 and 1e-4 at tt.
 
 The whole-macro decks (tran, startup, pd, the supply-order and ramp
 benches and the model's block run) use ngspice's KLU sparse solver. The
-tran bench at tt, 27 C, 3.3 V (core extracted, at commit 62a5e07 with the
+tran bench at tt, 27 C, 3.3 V (core extracted, at commit d22bfc0 with the
 option added) gave the same figures to four digits with and without it
 (ripple 0.25067 and 0.25064 mV, offset 0.06274 and 0.06272 mV, wake-up
 15.082 us both) in 189 s against 231 s, both runs beside a CI run. KLU
