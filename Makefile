@@ -132,7 +132,7 @@ mismatch: setup all
 # ----------------------------------------------------------------------------
 # Supply ramps
 # ----------------------------------------------------------------------------
-# The 1 ms VDDA ramp at ss_cold and ff_hot, about 20 minutes a run on one
+# The 1 ms VDDA ramp at ss_cold and ff_hot, 3 to 5 minutes a run on one
 # thread, recorded in doc/supply_guard.rst
 
 ramps: setup all

@@ -11,9 +11,11 @@ vpd   pd_in  0 pwl(0 0 10n {vddl} 2u {vddl} 2.005u 0 40u 0 40.005u {vddl})
 
 * KLU: the same figures in about a fifth less time
 .options klu
+* largest step 50 ns, a twentieth of the clock period: the same figures as
+* 20 ns, with a fifth fewer time points (design review, section 6)
 .control
 save v(vref) i(vdda)
-tran 10n 100u 0 20n
+tran 10n 100u 0 50n
 meas tran vref_awake_v avg v(vref) from=30u to=38u
 meas tran idd_pd avg i(vdda) from=70u to=100u
 meas tran vref_pd avg v(vref) from=90u to=100u

@@ -118,9 +118,9 @@ def point_deck(header, netlist, body, name, value):
     return [f"* point {name}={value:g}"] + header + [f".include {netlist}"] + body
 
 
-def run_point(folder, name, value, text):
-    """One point's deck in its own folder; returns a failure line or None."""
-    where = os.path.join(folder, f"{name}_{value:g}")
+def run_deck(where, text):
+    """Runs the deck lines in folder where with one fresh ngspice; returns
+    (exit status, the log's failure lines, the log)."""
     os.makedirs(where, exist_ok=True)
     with open(os.path.join(where, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
@@ -130,7 +130,13 @@ def run_point(folder, name, value, text):
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, stdout=log,
                                 stderr=subprocess.STDOUT).returncode
     with open(os.path.join(where, "run.log")) as log:
-        bad = [line.strip() for line in log if FAILURE.match(line)]
+        log_text = log.read()
+    return status, [line.strip() for line in log_text.splitlines() if FAILURE.match(line)], log_text
+
+
+def run_point(folder, name, value, text):
+    """One point's deck in its own folder; returns a failure line or None."""
+    status, bad, _ = run_deck(os.path.join(folder, f"{name}_{value:g}"), text)
     if status != 0 or bad:
         return f"{name}={value:g}: exit {status}" + (f", {bad[0]}" if bad else "")
     return None

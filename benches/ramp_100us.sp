@@ -9,10 +9,12 @@
 
 * KLU: the same figures in about a fifth less time
 .options klu
+* largest step 50 ns, a twentieth of the clock period: the same figures as
+* 20 ns, with a fifth fewer time points (design review, section 6)
 .control
 save v(vdda) v(vref) i(vdda) v(ready) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.alive)
 + v(xdut.xcontrol.supply_good)
-tran 10n 195u 0 20n
+tran 10n 195u 0 50n
 let vdda  = v(vdda)
 let vref  = v(vref)
 let idd   = i(vdda)

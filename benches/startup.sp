@@ -21,10 +21,12 @@ cload vref 0 2p
 
 * KLU: the same figures in about a fifth less time
 .options klu
+* largest step 50 ns, a twentieth of the clock period: the same figures as
+* 20 ns, with a fifth fewer time points (design review, section 6)
 .control
 save v(vref) i(vdda) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.s4) v(pd) v(xdut.xcore.out) v(xdut.xcore.ng) v(xdut.vbg) v(xdut.xcore.top) v(ready)
 + v(xdut.s2) v(xdut.s3) v(xdut.alive) v(xdut.xcontrol.supply_good)
-tran 10n 180u 0 20n
+tran 10n 180u 0 50n
 meas tran ready_end_v find v(ready) at=179u
 meas tran ready_rise when v(ready)=0.8 rise=1
 let ready_rise_us = ready_rise * 1e6

@@ -23,10 +23,12 @@ cload vref 0 2p
 
 * KLU: the same figures in about a fifth less time
 .options klu
+* largest step 50 ns, a twentieth of the clock period: the same figures as
+* 20 ns, with a fifth fewer time points (design review, section 6)
 .control
 save v(vdda) v(vddl) v(vref) i(vdda) v(ready) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.alive)
 + v(xdut.xcontrol.supply_good)
-tran 10n 190u 0 20n
+tran 10n 190u 0 50n
 let vdda  = v(vdda)
 let vddl  = v(vddl)
 let vref  = v(vref)

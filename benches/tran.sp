@@ -14,10 +14,12 @@ vpd   pd_in  0 pwl(0 0 10n {vddl} 2u {vddl} 2.005u 0)
 
 * KLU: the same figures in about a fifth less time
 .options klu
+* largest step 50 ns, a twentieth of the clock period: the same figures as
+* 20 ns, with a fifth fewer time points (design review, section 6)
 .control
 save v(vref) i(vdda) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.s4) v(pd) v(xdut.xcore.out) v(xdut.xcore.ng) v(xdut.vbg) v(xdut.xcore.top)
 + v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.alive) v(ready)
-tran 10n 120u 0 20n
+tran 10n 120u 0 50n
 let vref   = v(vref)
 let idd    = i(vdda)
 let offset = v(xdut.xcore.a) - v(xdut.xcore.b)

@@ -118,7 +118,9 @@ The table follows the numbering of the review.
        ss_cold, 1.78 to 2.06 V at ff_hot). The ramp_1us and ramp_100us
        benches meet their READY, peak and overlap rows at ss_cold and
        ff_hot (READY after VREF by 5.2 to 6.2 us, VREF peaks 1.048 to
-       1.053 V), and the 1 ms ramp (``make ramps``) at ff_hot. The guard
+       1.053 V), and so does the 1 ms ramp (``make ramps``, outside CI) at
+       both (READY after VREF by 6.16 and 4.07 us, peaks 1.0486 and
+       1.0472 V). The guard
        also holds alive low from about 1 V of VDDA, before the level
        shifters can act: on the 1 us ramp at ss_cold alive stays below
        0.73 V, against 0.85 V for 38 ns without it. A VDDA sag to about
@@ -483,3 +485,51 @@ option added) gave the same figures to four digits with and without it
 (ripple 0.25067 and 0.25064 mV, offset 0.06274 and 0.06272 mV, wake-up
 15.082 us both) in 189 s against 231 s, both runs beside a CI run. KLU
 breaks .noise, so the fixed-phase decks keep the default solver.
+
+The same decks limit the time step to 50 ns, a twentieth of the clock
+period, where they had 20 ns. The step between the clock and switch edges
+is set by ngspice's truncation-error control, and the limit only spaces the
+points between them. The tran deck at ss_cold (-40 C, 3.0 V) and ff_hot
+(125 C, 3.6 V), the startup deck at ss_cold, -40 C and the supply-dip deck
+at ff_hot were each run at both limits from the netlists of the CI run at
+commit 4639cbe (core extracted, one thread each, four at a time). The
+table gives each figure at 20 and 50 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tran, ss_cold
+     - tran, ff_hot
+   * - VREF (V)
+     - 1.045826, 1.045826
+     - 1.046613, 1.046613
+   * - Ripple (mV)
+     - 0.6206, 0.6187
+     - 1.6708, 1.6733
+   * - Wake-up (us)
+     - 15.3647, 15.3647
+     - 14.1824, 14.1894
+   * - VREF peak (V)
+     - 1.04872, 1.04874
+     - 1.05206, 1.05209
+   * - READY after VREF in band (us)
+     - 6.1567, 6.1566
+     - 5.3389, 5.3318
+   * - Offset after zeroing (mV)
+     - 0.05419, 0.05424
+     - 0.02679, 0.02678
+   * - S2 to S3 gap (ns)
+     - 4.0770, 4.0776
+     - 3.9808, 3.9804
+   * - Supply current (uA)
+     - 34.0489, 34.0489
+     - 40.1756, 40.1756
+
+The startup deck gave VREF 1.045807 and 1.045806 V, peak 1.04831 and
+1.04833 V, ripple 0.6149 and 0.6129 mV and READY 6.1774 and 6.1775 us after
+VREF; the supply-dip deck gave VREF 1.052010 and 1.052041 V at its peak,
+0.41205 and 0.41205 uA with VDDL missing and READY 5.327 and 5.319 us after
+VREF. Every figure moves by less than 0.4 % of its own value. The time
+points fell by a fifth (16 886 to 13 609 accepted at ss_cold, 16 749 to
+13 511 at ff_hot) and the tran run took 62 and 64 s against 71 and 69 s.

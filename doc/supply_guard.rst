@@ -219,10 +219,37 @@ still follows VREF, by 6.2 us. The guard released once, at 37.8 us.
 The startup bench (20 us ramp) now peaks at 1.0483 V at ss_cold, -40 C and 1.0524 V at ff_hot, 125 C, against 1.24
 to 1.47 V before the guard.
 
-The 1 ms ramp is a make target outside CI (``make ramps``), because a run
-takes about 20 minutes. It was run at ff_hot, 125 C only, the corner where
-the guard releases lowest, by ``signoff sim signoff/bandgap.toml ramp_1ms
---corner ff_hot --at temp=125 --samples 0 -j 1`` on the tree of commit
-94ee72c. The guard released at 2.06 V, alive was never high before it, no
-switches overlapped, VREF peaked at 1.0472 V and READY followed VREF into
-its band by 4.06 us. The ss_cold run was not made.
+The 1 ms ramp is a make target outside CI (``make ramps``): a run took
+about 20 minutes on one thread at the 20 ns time-step limit, and takes 3
+to 5 minutes at 50 ns, which would still add about two minutes to a CI run
+that is close to its 30 minutes. It was run at ff_hot, 125 C, the corner
+where the guard releases lowest, on the tree of commit 94ee72c (20 ns): the
+guard released at 2.06 V, alive was never high before it, no switches
+overlapped, VREF peaked at 1.0472 V and READY followed VREF into its band
+by 4.06 us. ``make ramps`` on the tree of commit 4639cbe with the 50 ns
+limit (core extracted, schematic of the undrawn cells) ran both corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Release at VDDA (V)
+     - alive early (us)
+     - Overlap (ns)
+     - VREF (V)
+     - VREF peak (V)
+     - READY after VREF (us)
+   * - ss_cold, -40 C
+     - 2.851
+     - 0
+     - 0
+     - 1.0458
+     - 1.0486
+     - 6.16
+   * - ff_hot, 125 C
+     - 2.062
+     - 0
+     - 0
+     - 1.0466
+     - 1.0472
+     - 4.07

@@ -25,7 +25,7 @@ import extract  # noqa: E402
 import phases  # noqa: E402
 import points  # noqa: E402
 import tran  # noqa: E402
-from waveform import MeasureError, crossings, peak_to_peak, period, read_wrdata, settling  # noqa: E402
+from waveform import MeasureError, print_figures, crossings, peak_to_peak, period, read_wrdata, settling  # noqa: E402
 
 PERIOD_NUMBER = 3
 MODEL_SOURCES = ["rtl/sequencer.sv", "model/bandgap_model.sv", "benches/model/tb_model_tran.sv"]
@@ -71,20 +71,10 @@ def build(header, netlist, deck, extra=()):
 
 def simulate(folder, text):
     """Runs one deck in folder with ngspice; returns its log."""
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(points.SPICEINIT)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write("\n".join(text) + "\n")
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    with open(os.path.join(folder, "run.log")) as log:
-        text = log.read()
-    bad = [line.strip() for line in text.splitlines() if points.FAILURE.match(line)]
+    status, bad, log_text = points.run_deck(folder, text)
     if status != 0 or bad:
         raise BenchError(f"{folder}: ngspice exit {status}" + (f", {bad[0]}" if bad else ""))
-    return text
+    return log_text
 
 
 def tran_stop(text):
@@ -217,8 +207,7 @@ def main(argv=None):
         print(f"error: model: {error}")
         return 1
 
-    for name, value in found.items():
-        print(f"{name} = {value:.6e}")
+    print_figures(found)
     return 0
 
 

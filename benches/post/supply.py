@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveform import MeasureError, average, crossings, period, read_wrdata, settling
+from waveform import MeasureError, print_figures, average, crossings, period, read_wrdata, settling
 
 SWITCHES = ["s1", "s2", "s3", "s4"]
 
@@ -158,8 +158,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"error: supply post: {error}")
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6e}")
+    print_figures(found)
     return 0
 
 

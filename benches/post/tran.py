@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveform import MeasureError, average, crossings, gated_mean, peak_to_peak, period, read_wrdata, settling
+from waveform import MeasureError, print_figures, average, crossings, gated_mean, peak_to_peak, period, read_wrdata, settling
 
 VECTORS = ["vref", "idd", "offset", "s4", "pd", "outng", "vbg", "top", "s2", "s3", "ready", "ng"]
 
@@ -116,8 +116,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"error: tran post: {error}")
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6e}")
+    print_figures(found)
     return 0
 
 

@@ -15,6 +15,12 @@ class MeasureError(Exception):
     pass
 
 
+def print_figures(found):
+    """Prints each figure as 'name = value', the form signoff reads."""
+    for name, value in found.items():
+        print(f"{name} = {value:.6e}")
+
+
 # ----------------------------------------------------------------------------
 # Reading
 # ----------------------------------------------------------------------------

@@ -1,0 +1,28 @@
+Second wake after a VDDA ramp at ss, -40 C
+==========================================
+
+On the startup bench at ss_cold, -40 C, alive falls at 49.7 us, 8 us into
+the wake zero, and the sequencer runs the wake a second time (READY still
+follows VREF, and VREF peaks at 1.048 V). The tran bench at the same
+corner, temperature and supply wakes once.
+
+Cause, found by saving every node of both runs from the netlists of the CI
+run at commit 4639cbe (core extracted) and comparing them at the same time
+after the wake zero starts: the error amplifier's bias nodes are not driven
+in power-down. Its PMOS bias diode (pb) takes no current there, and after
+the 5 to 25 us VDDA ramp pb sits at 2.42 V, nb2 at 0.07 V and the
+gain-boost gates gcl and gcr near 0 V, where the tran bench, which starts
+from the DC operating point in power-down, has 1.97, 0.76 and 1.04 V (a
+tran run with PD high from the operating point gives the same figures as
+the tran bench to four digits, so the tran bench is the wake after a long
+power-down). From the ramp's state the gain-boost loops start off: 4.5 us
+into the wake zero the fold nodes are at 2.98 V instead of 0.08 and
+0.71 V, and gcl is still at 6 mV. The weaker amplifier lets the settling
+loop of the wake zero pull ng to 0.55 V after the start-up's overshoot
+(0.64 V in the tran bench), and vbg falls to 0.78 V, below alive's
+threshold.
+
+Fix, not built: give the amplifier's bias nodes a defined state in
+power-down that matches the running one, for example a PD-gated trickle
+into pb, or delay the wake zero until nbias and pb are up; either changes
+the drawn amplifier or the start-up. The row stays in signoff/pending.
