@@ -226,8 +226,8 @@ that is close to its 30 minutes. It was run at ff_hot, 125 C, the corner
 where the guard releases lowest, on the tree of commit 94ee72c (20 ns): the
 guard released at 2.06 V, alive was never high before it, no switches
 overlapped, VREF peaked at 1.0472 V and READY followed VREF into its band
-by 4.06 us. ``make ramps`` on the tree of commit 4639cbe with the 50 ns
-limit (core extracted, schematic of the undrawn cells) ran both corners:
+by 4.06 us. ``make ramps`` at commit 4440ec0, with the 50 ns limit (core
+extracted, schematic of the undrawn cells), ran both corners:
 
 .. list-table::
    :header-rows: 1
