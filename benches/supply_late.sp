@@ -20,6 +20,8 @@ xdut  vdda vddl 0 clk pd vref ready cowbird_bandgap
 
 * DAC load
 cload vref 0 2p
+* READY's next stage: a logic input and about 50 um of route, estimated
+cready ready 0 10f
 
 * KLU: the same figures in about a fifth less time
 .options klu

@@ -100,7 +100,7 @@ def supply_plot(run):
 # ----------------------------------------------------------------------------
 
 def loop_plot(run):
-    wave = np.loadtxt(os.path.join(run, "spec", "stab", "tt", "stab.txt"), skiprows=1)
+    wave = np.loadtxt(os.path.join(run, "spec", "stab", "tt_temp_27", "stab.txt"), skiprows=1)
     frequency = wave[:, 0]
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
     for column, label in ((1, "reference loop, amplify"), (5, "buffer into 2 pF")):

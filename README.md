@@ -9,7 +9,11 @@ folded-cascode error amplifier, whose offset is stored on a MIM capacitor
 in each 32 us auto-zero period. A SystemVerilog sequencer on the 1.8 V
 logic supply (VDDL), clocked at 1 MHz, runs power-down, wake-up and the
 auto-zero phases through level shifters. In power-down VREF is pulled to
-ground.
+ground. A supply guard in the VDDA domain holds the macro in power-down,
+with every switch open, while VDDA is below its good level or VDDL is
+missing or low. model/bandgap_model.sv is a real-number SystemVerilog model
+of the whole macro whose parameters come from block simulations at each
+corner; the sequencer's self-checking bench runs around it.
 
 The whole macro is built at transistor level. The four cells of the core
 that set its accuracy are drawn in Magic (cowbird_ota, cowbird_az_switch,
@@ -38,6 +42,7 @@ take the same names.
 
  CLK, PD ─► sequencer (VDDL) ─► level shifters ─► pd_a, S1 to S4 (VDDA)
  alive ─► down-shifter ─► sequencer ─► READY
+ supply_guard (VDDA): VDDA low or VDDL missing ─► pd_a high, S1 to S4 open, alive low
 ```
 
 The diode legs A and B set the current VT ln 8 / R1 + VBE / R2 in every
@@ -154,6 +159,13 @@ gap with S2 held, each period is 27 cycles of amplify, one gap with S3 held, 3 c
 of zero and one gap with S2 held, so C_os always has one plate driven.
 READY rises eight cycles into the first amplify phase. If alive falls,
 READY drops and the wake sequence starts again.
+
+While VDDA is below its good level (2.32 to 2.85 V at ss_cold, 1.78 to
+2.06 V at ff_hot) or VDDL is missing or low, the supply guard forces the
+macro into power-down through the level shifters' set and clear inputs, so
+no two switches can close together; when both supplies are good the macro
+wakes as from PD. The datasheet's supply-order section gives the
+thresholds and the order to bring the supplies up.
 
 The switches that change over on one clock edge (S2 and S3) break before
 they make: the control block delays each closing edge by two delay gates,
