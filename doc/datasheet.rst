@@ -249,6 +249,14 @@ The thresholds follow the guard bench (schematic, each corner).
      - 1.13
      - 0.86
 
+The first wake after a VDDA ramp is slower at -40 C: the error
+amplifier's bias nodes come out of the ramp near off, alive falls once
+during the wake zero and the wake runs twice. VREF is then in its band
+18.7 to 22.5 us after the guard lets go (ff_hot to ss_cold), against 13.6 to
+18.4 us at 27 and 125 C, and READY still follows it (startup bench, core
+extracted, CI run at commit 15b1eaa). This is an open item of the design
+(doc/failures/second_wake.rst).
+
 Because the VDDA thresholds are made of device thresholds, they fall with
 temperature. A VDDA sag to about 1.8 V at ff and 125 C is therefore not
 caught, and VDDA must stay within its range while the macro runs.

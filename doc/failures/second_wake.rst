@@ -1,13 +1,17 @@
-Second wake after a VDDA ramp at ss, -40 C
-==========================================
+Second wake after a VDDA ramp at -40 C
+======================================
 
-On the startup bench at ss_cold, -40 C, alive falls at 49.7 us, 8 us into
-the wake zero, and the sequencer runs the wake a second time (READY still
-follows VREF, and VREF peaks at 1.048 V). The tran bench at the same
-corner, temperature and supply wakes once.
+On the startup bench at -40 C, after the VDDA ramp, alive rises, falls
+2.8 to 4.3 us later and rises again at every process corner (tt 33.9, 37.1
+and 39.5 us; ss_cold 45.5, 49.7 and 50.7 us; ff_hot 29.8, 32.7 and 34.9 us,
+CI run at commit 15b1eaa), and the sequencer runs the wake a second time.
+READY still follows VREF and VREF peaks at 1.0483 V at most, but VREF
+reaches its band 18.7 to 22.5 us after the guard lets go, against 13.6 to
+18.4 us at 27 and 125 C. The tran bench at the same corners, temperatures
+and supplies wakes once.
 
-Cause, found by saving every node of both runs from the netlists of the CI
-run at commit 4639cbe (core extracted) and comparing them at the same time
+Cause, found at ss_cold, -40 C by saving every node of both runs from the
+netlists of the CI run at commit 4639cbe (core extracted) and comparing them at the same time
 after the wake zero starts: the error amplifier's bias nodes are not driven
 in power-down. Its PMOS bias diode (pb) takes no current there, and after
 the 5 to 25 us VDDA ramp pb sits at 2.42 V, nb2 at 0.07 V and the
@@ -19,7 +23,7 @@ power-down). From the ramp's state the gain-boost loops start off: 4.5 us
 into the wake zero the fold nodes are at 2.98 V instead of 0.08 and
 0.71 V, and gcl is still at 6 mV. The weaker amplifier lets the settling
 loop of the wake zero pull ng to 0.55 V after the start-up's overshoot
-(0.64 V in the tran bench), and vbg falls to 0.78 V, below alive's
+(0.64 V in the tran bench; 0.43 to 0.55 V at the three corners), and vbg falls to 0.78 V, below alive's
 threshold.
 
 Fix, not built: give the amplifier's bias nodes a defined state in

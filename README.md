@@ -60,42 +60,44 @@ The table gives each row of the specification at the three corners: tt
 3.6 V, 125 C, low R and C). Rows marked with points hold at -40, 27 and
 125 C, and the transient ones at 3.0 and 3.6 V too, at every corner; the
 table gives the range over those points. Every figure comes from CI's run
-of `signoff run signoff/bandgap.toml` at commit 92664c3, with the core's
+of `signoff run signoff/bandgap.toml` at commit 15b1eaa, with the core's
 four drawn cells extracted (C only) and the other cells from their
-schematics, and names its bench.
+schematics, and names its bench. The model row compares the real-number
+model with the transistors over the same auto-zero period; the sequencer
+rows come from Icarus and from the routed sequencer, timed at the slow and
+fast logic corners with a 5 % derate. Figures in parentheses are printed
+at a corner where the row does not apply.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |-----|-------|----|---------|--------|-------|
 | function_typ, VREF at tt | 1.0185 to 1.0815 V | 1.0493 | | | tran |
 | function, VREF | 1.0185 to 1.0815 V | 1.0493 | 1.0458 | 1.0466 | tran |
 | vref, at the points | 1.0185 to 1.0815 V | 1.0448 to 1.0493 | 1.0458 to 1.0502 | 1.0440 to 1.0485 | tran |
-| vref_mismatch, 3 sigma of 16 seeds | 1.0185 to 1.0815 V | 1.0372 to 1.0592 | 1.0319 to 1.0576 | 1.0348 to 1.0562 | tran |
-| tc, box method | 80 ppm/C | 27.1 | 26.7 | 27.7 | tc |
-| line, 3.0 to 3.6 V | 3 mV | 0.015 | 0.010 | 0.019 | line |
-| iq | 40 uA | 36.95 | (34.0) | (40.0) | tran |
-| ipd | 1 uA | (0.018) | (0.013) | 0.250 | pd |
+| vref_mismatch, 3 sigma of 16 seeds | 1.0185 to 1.0815 V | 1.0322 to 1.0635 | 1.0247 to 1.0634 | 1.0332 to 1.0580 | tran |
+| tc, box method | 80 ppm/C | 27.0 | 26.6 | 27.7 | tc |
+| line, 3.0 to 3.6 V | 3 mV | 0.015 | 0.009 | 0.020 | line |
+| iq | 40 uA | 37.04 | (34.05) | (40.18) | tran |
+| ipd | 1 uA | (0.102) | (0.057) | 0.388 | pd |
 | wake, at the points | 20 us | 13.7 to 16.3 | 14.3 to 18.3 | 13.4 to 14.9 | tran |
-| ripple, at the points | 2 mV | 0.24 to 1.28 | 0.24 to 1.06 | 0.26 to 1.69 | tran |
-| az_offset, 16 seeds | 0.3 mV | 0.061 to 0.068 | 0.052 to 0.059 | 0.024 to 0.034 | tran |
+| ripple, at the points | 2 mV | 0.24 to 1.27 | 0.25 to 1.05 | 0.27 to 1.68 | tran |
+| az_offset, 16 seeds | 0.3 mV | 0.060 to 0.066 | 0.051 to 0.057 | 0.022 to 0.031 | tran |
 | ota_gain, at the points | 66 dB | 103.9 to 110.7 | 106.1 to 110.6 | 100.6 to 110.5 | ota |
 | loop_pm, at the points | 45 deg | 57.3 to 68.5 | 61.3 to 71.5 | 52.7 to 64.7 | stab |
 | zero_pm, at the points | 45 deg | 91.4 to 93.2 | 93.5 to 95.6 | 89.0 to 91.3 | stab |
 | buffer_pm, at the points | 45 deg | 66.1 to 67.4 | 72.5 to 75.4 | 55.8 to 59.5 | stab |
 | startup, VREF after a VDDA ramp, at the points | 1.0185 to 1.0815 V | 1.0448 to 1.0493 | 1.0458 to 1.0502 | 1.0440 to 1.0485 | startup |
-| psrr at 1 MHz (stretch) | 30 dB | 26.9 | 28.1 | 24.8 | psrr |
+| psrr at 1 MHz (stretch) | 30 dB | 26.8 | 28.0 | 24.8 | psrr |
 | noise at 10 kHz, estimate (stretch) | 1 uV/rtHz | 2.05 | 1.75 | 2.46 | noise |
+| model, VREF of the model against the transistors | 2 mV | 0.067 | 0.062 | 0.032 | model |
+| seq_bench, failed checks of the bench around the model | 0 | 0 | | | seq (Icarus) |
 | seq_reset, unknown outputs | 0 | 0 | | | seq (Icarus) |
-| model, seq_bench | | not built | | | |
+| flow_route, routing violations | 0 | 0 | | | flow |
+| flow_setup, worst setup slack | at least 0 ns | 4.28 | | | flow |
+| flow_hold, worst hold slack | at least 0 ns | 0.113 | | | flow |
 
-The sequencer's flow rows are met in `signoff sim signoff/bandgap.toml
-flow` at commit 2cffee3, not yet in a CI run. The routed block has no
-route violation, and its worst slacks over the slow and fast logic corners
-with a 5 % derate are 4.28 ns for setup and 0.11 ns for hold (Sequencer
-through the OpenROAD flow, section 4).
-
-Figures in parentheses are printed at a corner where the row does not
-apply. The project adds rows of its own, all met. The table gives them in
-the same way.
+The project adds rows of its own, all met. The table gives them in the
+same way; the supply-order and ramp rows run at ss_cold and ff_hot, as the
+design review ran them.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |-----|-------|----|---------|--------|-------|
@@ -104,18 +106,41 @@ the same way.
 | wake_peak, highest VREF after PD release, at the points | 1.0815 V | 1.0478 to 1.0550 | 1.0486 to 1.0516 | 1.0517 to 1.0613 | tran |
 | ready_lead, READY before VREF is in its band, at the points | 0 us | 0 | 0 | 0 | tran |
 | startup_ready_lead, the same after a VDDA ramp | 0 us | 0 | 0 | 0 | startup |
-| gap_s2_s3, S2 open to S3 closed, at the points | at least 1 ns | 2.84 to 5.20 | 2.92 to 5.71 | 2.70 to 4.72 | tran |
-| gap_s3_s2, S3 open to S2 closed, at the points | at least 1 ns | 2.84 to 5.20 | 2.92 to 5.71 | 2.70 to 4.72 | tran |
-| gap mismatch rows, 16 seeds | at least 1 ns | 3.68 to 3.86 | 3.77 to 3.99 | 3.73 to 3.89 | tran |
+| gap_s2_s3, S2 open to S3 closed, at the points | at least 1 ns | 2.97 to 5.47 | 3.07 to 6.02 | 2.81 to 4.94 | tran |
+| gap_s3_s2, S3 open to S2 closed, at the points | at least 1 ns | 2.97 to 5.47 | 3.07 to 6.02 | 2.81 to 4.94 | tran |
+| gap mismatch rows, 16 seeds | at least 1 ns | 3.85 to 4.01 | 3.95 to 4.15 | 3.89 to 4.03 | tran |
+| guard_idd, supply guard with its shifters, at the points | 0.2 uA | 0.055 to 0.128 | 0.045 to 0.108 | 0.067 to 0.155 | guard |
+| guard_vdda_release, on a 1 ms ramp, at the points | 2.95 V | 2.13 to 2.79 | 2.19 to 2.85 | 2.06 to 2.72 | guard |
+| guard_vddl_release, on a 0.8 ms ramp, at the points | 1.5 V | 1.03 to 1.24 | 1.02 to 1.24 | 1.03 to 1.25 | guard |
+| ipd_vddl_missing, VDDA current with VDDL at 0 | 1 uA | 0.086 | 0.040 | 0.369 | pd |
+| VDDL missing for 100 us: VDDA current, VREF, READY, switch gates | 1 uA, 5 mV, 0.2 V, 0.5 V | | 0.040 uA, 0.000002 mV, 0 V, 0 V | 0.372 uA, 0.00001 mV, 0 V, 0 V | supply_late |
+| VDDL missing for 100 us: overlap, READY lead, VREF peak after | 0 ns, 0 us, 1.0815 V | | 0, 0, 1.0483 V | 0, 0, 1.0524 V | supply_late |
+| VDDL dips to 0 for 10 us: VDDA current, VREF, READY, switch gates | 1 uA, 5 mV, 0.2 V, 0.5 V | | 0.200 uA, 0.050 mV, 0.198 V, 0 V | 0.412 uA, 0.0009 mV, 0.007 V, 0 V | supply_dip |
+| VDDL dips to 0 for 10 us: overlap, READY lead, VREF peak after | 0 ns, 0 us, 1.0815 V | | 0, 0, 1.0493 V | 0, 0, 1.0520 V | supply_dip |
+| VDDA ramps of 1 us and 100 us: READY lead, alive early, overlap | 0 us, 0 us, 0 ns | | 0, 0, 0 | 0, 0, 0 | ramp_1us, ramp_100us |
+| VDDA ramps of 1 us and 100 us: VREF peak | 1.0815 V | | 1.0483 | 1.0522 to 1.0525 | ramp_1us, ramp_100us |
+
+With VDDL dipping to 0 at ss_cold, READY is left to the leakage of its
+unpowered output buffer and decays slowly: it stands at 0.198 V 5 us into
+the dip, against its 0.2 V row, with READY's next stage of 10 fF on the
+pin; its receiver has no supply then either.
 
 The noise figure adds the sampled kT/C of C_os to the .noise result of the
 amplify phase (0.87 and 1.86 uV/rtHz at tt), because ngspice has no
 periodic noise analysis. It is an estimate. The corners at the crossings
 of the ranges, the 200-seed mismatch run with the share of each block, and
 the simulator tolerances are recorded in doc/crossings.rst,
-doc/mismatch.rst and the design review. CI took 21 min 49 s on 8 cores.
+doc/mismatch.rst and the design review. One tran run at tt, 27 C, 3.3 V
+takes about a minute on one thread with the core extracted (55 s alone at
+the former 20 ns step limit, from the netlists of the CI run at commit
+4639cbe; 80 to 100 s with eight runs at once in CI).
 
-One tran run at tt, 27 C, 3.3 V takes about 2 minutes on one thread with the core extracted (``signoff sim`` of the tran bench timed by /usr/bin/time, 112 s with one other run on the machine).
+Four planted faults are caught in that run: a wrong width of the output
+mirror leg (function_typ), an amplifier cascode tied to the wrong bias
+(ota_gain), a zero-phase gap left open and two phases that overlap for one
+cycle (the sequencer's Icarus benches). The fifth, the VREF pull-down in
+power-down cut, is not caught, because the buffer's output stage pulls
+VREF down as well (signoff/pending). CI took 22 min 42 s on 8 cores.
 
 Figure 1 shows the whole macro waking up at the three corners, and
 Figure 2 shows VREF against temperature. Both come from the CI run above
@@ -165,7 +190,11 @@ While VDDA is below its good level (2.32 to 2.85 V at ss_cold, 1.78 to
 macro into power-down through the level shifters' set and clear inputs, so
 no two switches can close together; when both supplies are good the macro
 wakes as from PD. The datasheet's supply-order section gives the
-thresholds and the order to bring the supplies up.
+thresholds and the order to bring the supplies up. After a VDDA ramp at
+-40 C the error amplifier's bias nodes start near off, alive falls once in
+the wake zero and the wake runs twice: VREF is in its band up to 22.5 us
+after the guard lets go (ss_cold), and READY still follows it. This stays
+open in signoff/pending.
 
 The switches that change over on one clock edge (S2 and S3) break before
 they make: the control block delays each closing edge by two delay gates,
