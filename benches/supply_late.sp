@@ -3,7 +3,7 @@
 * supply_late.sp    supply order: VDDL missing, then late
 * ============================================================================
 
-.include $ROOT/spice/cowbird_bandgap.spice
+.include $ROOT/benches/lib/dut.spice
 
 .param vdd=3.3 vddl=1.8
 
@@ -12,16 +12,7 @@ vddl  vddl   0 pwl(0 0 100u 0 110u {vddl})
 
 * The clock comes from the bench and runs while VDDL is absent.
 vclk  clk_in 0 pulse(0 {vddl} 0.5u 5n 5n 495n 1u)
-rclk  clk_in clk 1k
 vpd   pd_in  0 0
-rpd   pd_in  pd 1k
-
-xdut  vdda vddl 0 clk pd vref ready cowbird_bandgap
-
-* DAC load
-cload vref 0 2p
-* READY's next stage: a logic input and about 50 um of route, estimated
-cready ready 0 10f
 
 * KLU: the same figures in about a fifth less time
 .options klu

@@ -4,20 +4,11 @@
 * The including deck sets ramp. PD is pulsed with VDDL up before the ramp,
 * because Icarus misses an edge that is already there when it starts.
 
-.include $ROOT/spice/cowbird_bandgap.spice
+.include $ROOT/benches/lib/dut.spice
 
 vdda  vdda   0 pwl(0 0 5u 0 {5u + ramp} {vdd})
 vddl  vddl   0 {vddl}
 
-* 1 kOhm and 5 ns edges on the logic pins
+* 5 ns edges on the logic pins
 vclk  clk_in 0 pulse(0 {vddl} 0.5u 5n 5n 495n 1u)
-rclk  clk_in clk 1k
 vpd   pd_in  0 pwl(0 0 0.5u 0 0.505u {vddl} 2u {vddl} 2.005u 0)
-rpd   pd_in  pd 1k
-
-xdut  vdda vddl 0 clk pd vref ready cowbird_bandgap
-
-* DAC load
-cload vref 0 2p
-* READY's next stage: a logic input and about 50 um of route, estimated
-cready ready 0 10f
