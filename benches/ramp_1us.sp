@@ -14,7 +14,7 @@
 .control
 save v(vdda) v(vref) i(vdda) v(ready) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.alive)
 + v(xdut.xcontrol.supply_good)
-tran 10n 96u 0 50n
+tran 10n 110u 0 50n
 let vdda  = v(vdda)
 let vref  = v(vref)
 let idd   = i(vdda)

@@ -21,7 +21,7 @@ vpd   pd_in  0 0
 .control
 save v(vdda) v(vddl) v(vref) i(vdda) v(ready) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.alive)
 + v(xdut.xcontrol.supply_good)
-tran 10n 190u 0 50n
+tran 10n 230u 0 50n
 let vdda  = v(vdda)
 let vddl  = v(vddl)
 let vref  = v(vref)

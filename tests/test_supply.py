@@ -146,3 +146,21 @@ def test_ready_never_rising_fails(tmp_path):
 def test_command_line_fails_without_supplies(tmp_path):
     path = write(tmp_path / "run.txt", order_run())
     assert supply.main(["ramp", path, "--vdda", "nan", "--vddl", "nan"]) == 1
+
+
+def test_first_period_after_a_wake_fails(tmp_path):
+    # S4 closes at 120 us for 7 us (a wake cut short), then at 127 and
+    # 147 us: the last whole period is the first after the wake
+    wave = order_run(settle_at=115e-6)
+    wave["s4"] = np.where(((TIME > 120e-6) & (TIME < 125e-6)) | ((TIME > 127e-6) & (TIME < 142e-6)) |
+                          ((TIME > 147e-6) & (TIME < 162e-6)), VDDA, 0.0)
+    wave["s2"] = np.zeros_like(TIME)
+    with pytest.raises(MeasureError):
+        order(write(tmp_path / "run.txt", wave))
+
+
+def test_two_s4_closings_fail(tmp_path):
+    wave = order_run(settle_at=115e-6)
+    wave["s4"] = np.where(((TIME > 120e-6) & (TIME < 135e-6)) | ((TIME > 140e-6) & (TIME < 155e-6)), VDDA, 0.0)
+    with pytest.raises(MeasureError):
+        order(write(tmp_path / "run.txt", wave))

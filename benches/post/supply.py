@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveform import MeasureError, print_figures, average, crossings, period, read_wrdata, settling
+from waveform import MeasureError, average, crossings, print_figures, read_wrdata, settling
 
 SWITCHES = ["s1", "s2", "s3", "s4"]
 
@@ -58,12 +58,17 @@ def window_max(time, value, start, end):
 
 
 def final_vref(time, wave, vdda):
-    """VREF averaged over the last whole auto-zero period of the run."""
+    """VREF averaged over the last whole auto-zero period of the run. That
+    period must follow another whole one of the same length: the first
+    period after a wake, or after a wake cut short, still carries the
+    wake's settling."""
     edges = crossings(time, wave["s4"], vdda / 2, rising=True)
-    if len(edges) < 2:
-        raise MeasureError("fewer than two S4 closings, so no whole auto-zero period")
-    start, end = period(time, wave["s4"], vdda / 2, len(edges) - 1)
-    return average(time, wave["vref"], start, end)
+    if len(edges) < 3:
+        raise MeasureError("fewer than three S4 closings, so no settled auto-zero period")
+    last, before = edges[-1] - edges[-2], edges[-2] - edges[-3]
+    if abs(last - before) > 0.01 * last:
+        raise MeasureError("the last whole auto-zero period is the first after a wake: the run needs one period more")
+    return average(time, wave["vref"], edges[-2], edges[-1])
 
 
 def ready_lead(time, wave, vref, after, ready_level):
