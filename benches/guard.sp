@@ -12,7 +12,7 @@
 .param vdd=3.3 vddl=1.8
 
 .subckt cowbird_guard_load vdda vddl vss pd_guard supply_good
-xguard  vdda vddl vss pd_guard supply_good alive_load cowbird_supply_guard
+xguard  vdda vddl vss pd_guard supply_good alive_load ready_load cowbird_supply_guard
 xgood   vdda vddl vss supply_good good_l cowbird_level_down
 xset0   vdda vddl vss vss pd_guard vss      out0 out_b0 cowbird_level_shifter
 xset1   vdda vddl vss vss pd_guard vss      out1 out_b1 cowbird_level_shifter

@@ -95,7 +95,8 @@ The macro has seven pins.
      - output
      - VDDL
      - CMOS load
-     - high once the wake-up sequence has ended with the core alive
+     - high once the wake-up sequence has ended with the core alive; held
+       at VSS by the supply guard while a supply is low
 
 3 Electrical characteristics
 ============================
@@ -215,8 +216,9 @@ VDDA and VDDL may come up in either order, and PD may be low while they
 do. A supply guard in the VDDA domain holds the macro in power-down while
 VDDA is below its good level or VDDL is below about 1 V: it forces both
 power-downs high and every switch open on the VDDA side of the level
-shifters, pulls alive low, and holds the sequencer in reset through a
-down-shifted flag combined with PD. The guard lets go 5 to 15 us after both
+shifters, pulls alive and READY to VSS, and holds the sequencer in reset
+through a down-shifted flag combined with PD. READY therefore stays at VSS
+while VDDL is missing, when its own buffer has no supply. The guard lets go 5 to 15 us after both
 supplies are good, and the macro then wakes as it does after PD. A dip of
 either supply during operation puts the macro back into power-down, and
 READY falls. The guard draws at most 0.16 uA from VDDA and about 20 nA

@@ -212,6 +212,16 @@ start-up's pull-down of alive. MGA (4/0.5), driven by pd_guard itself,
 now holds alive low from about 1 V of VDDA, and alive stays below 0.73 V
 there (signoff sim of ramp_1us at ss_cold after the change).
 
+With VDDL dipping to 0 on the running macro, READY's output buffer has no
+supply, and READY followed VDDL down and then decayed only through the
+buffer's leakage: 0.223 V at tt 5 us into the dip, against the 0.2 V row,
+with READY's next stage of 10 fF on the pin (supply_dip, signoff sim at
+commit d4d7026). MGR (1/0.5), driven by pd_guard beside MGA, now holds
+READY at VSS while the guard holds the macro: READY is below 0.1 nV in the
+second half of the dip at all three corners, and the guard's thresholds
+and current are unchanged (supply_dip, supply_late, ramp_1us, ramp_100us
+and guard, signoff sim at commit 8062e7c with the change).
+
 On the startup bench at ss_cold, -40 C, alive falls for 0.9 us at 49.7 us,
 just after the wake zero, and the sequencer runs the wake once more. READY
 still follows VREF, by 6.2 us. The guard released once, at 37.8 us.

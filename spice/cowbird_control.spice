@@ -33,9 +33,10 @@ abridge_in    [clk pd_l alive_l] [clk_d pd_d alive_d] bridge_in
 * Supply guard
 * ----------------------------------------------------------------------------
 * While VDDA or VDDL is low, pd_guard holds both power-downs high and wake,
-* settle and S1 to S4 low on the VDDA side of the shifters.
+* settle and S1 to S4 low on the VDDA side of the shifters, and the guard
+* holds alive and READY at VSS.
 
-xguard        vdda vddl vss pd_guard supply_good alive cowbird_supply_guard
+xguard        vdda vddl vss pd_guard supply_good alive ready cowbird_supply_guard
 
 * estimated wire loads, 0.1 fF per um: pd_guard runs past all eight
 * shifters, supply_good and good_l to the reset gate

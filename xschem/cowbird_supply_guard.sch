@@ -1274,3 +1274,30 @@ from about 1 V of VDDA, before the level
 shifters can pull the start-up's own
 alive pull-down on} 3940 320 0 0 0.22 0.22 {layer=8}
 C {iopin.sym} 3560 560 0 0 {name=p5 lab=alive}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4400 220 0 0 {name=MGR
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 4420 190 4420 160 {lab=ready}
+C {lab_pin.sym} 4420 160 0 1 {name=l156 sig_type=std_logic lab=ready}
+N 4380 220 4360 220 {lab=pd_guard}
+C {lab_pin.sym} 4360 220 0 0 {name=l157 sig_type=std_logic lab=pd_guard}
+N 4420 250 4420 280 {lab=vss}
+C {lab_pin.sym} 4420 280 0 1 {name=l158 sig_type=std_logic lab=vss}
+N 4420 220 4450 220 {lab=vss}
+C {lab_pin.sym} 4450 220 0 1 {name=l159 sig_type=std_logic lab=vss}
+T {MGR 1/0.5: holds READY at VSS while
+the guard holds the macro; with VDDL
+missing nothing else drives it. Short
+against the 1.8 V output buffer for the
+few ns until the sequencer's reset
+reaches it; leaks pA when off} 4340 320 0 0 0.22 0.22 {layer=8}
+C {iopin.sym} 3560 600 0 0 {name=p6 lab=ready}

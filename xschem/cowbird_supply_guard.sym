@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 80 {}
-T {@symname} -50 85 0 0 0.25 0.25 {}
+B 4 -60 -20 60 100 {}
+T {@symname} -50 105 0 0 0.25 0.25 {}
 T {@name} -50 -40 0 0 0.25 0.25 {}
 L 7 -60 0 -80 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdda dir=inout pinnumber=1}
@@ -28,3 +28,6 @@ T {supply_good} 55 15 0 1 0.15 0.15 {}
 L 7 -60 60 -80 60 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=alive dir=inout pinnumber=6}
 T {alive} -55 55 0 0 0.15 0.15 {}
+L 7 -60 80 -80 80 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=ready dir=inout pinnumber=7}
+T {ready} -55 75 0 0 0.15 0.15 {}

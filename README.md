@@ -42,7 +42,7 @@ take the same names.
 
  CLK, PD ─► sequencer (VDDL) ─► level shifters ─► pd_a, S1 to S4 (VDDA)
  alive ─► down-shifter ─► sequencer ─► READY
- supply_guard (VDDA): VDDA low or VDDL missing ─► pd_a high, S1 to S4 open, alive low
+ supply_guard (VDDA): VDDA low or VDDL missing ─► pd_a high, S1 to S4 open, alive and READY low
 ```
 
 The diode legs A and B set the current VT ln 8 / R1 + VBE / R2 in every
@@ -165,7 +165,7 @@ The macro has these ports.
 | CLK   | input     | VDDL   | 1 MHz clock |
 | PD    | input     | VDDL   | power-down, active high, asynchronous reset of the sequencer |
 | VREF  | output    | VDDA   | 1.05 V into 2 pF, pulled to VSS in power-down |
-| READY | output    | VDDL   | high once the wake-up sequence has ended with the core alive |
+| READY | output    | VDDL   | high once the wake-up sequence has ended with the core alive; held at VSS by the supply guard while a supply is low |
 
 ## 4 Sequence
 
