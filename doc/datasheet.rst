@@ -204,8 +204,9 @@ change over on one clock edge break before they make: each closing edge is
 delayed by two delay gates in the control block, which leaves 2.7 ns or
 more at 1.0 V of gate.
 
-Note that VREF dips to about -0.1 V for 1 to 2 us just after the buffer is
-released (Figure 3), because the buffer's input pair is fully inverted in
+Note that VREF dips to -0.09 to -0.13 V, below -50 mV for 0.7 to 2.7 us,
+just after the buffer is released (Figure 3; tran, every point, CI run at
+commit 759e8cf), because the buffer's input pair is fully inverted in
 power-down. A DAC input that cannot take this must be held off until
 READY.
 

@@ -132,11 +132,12 @@ The table follows the numbering of the review.
      - supply_guard in the VDDA domain forces pd_a and pd_buf high and
        every phase low through set and clear inputs of the level shifters,
        and holds the sequencer in reset, while VDDL is below about 1 V or
-       VDDA is not good. It draws 0.11 to 0.16 uA from VDDA.
+       VDDA is not good; it also holds alive and READY at VSS. It draws
+       0.11 to 0.16 uA from VDDA.
      - guard bench (thresholds and current at each corner); supply_late
-       and supply_dip at ss_cold and ff_hot: no two switches closed
-       together, IDD 0.04 to 0.41 uA and VREF at VSS while VDDL is
-       missing; pd.idd_pd_ua with VDDL at 0 (0.37 uA at ff_hot).
+       and supply_dip at tt, ss_cold and ff_hot: no two switches closed
+       together, IDD 0.04 to 0.41 uA and VREF and READY at VSS while VDDL
+       is missing; pd.idd_pd_ua with VDDL at 0 (0.37 uA at ff_hot).
    * - 10
      - The noise estimate leaves out the sampled kT/C of C_os.
      - low

@@ -60,7 +60,7 @@ The table gives each row of the specification at the three corners: tt
 3.6 V, 125 C, low R and C). Rows marked with points hold at -40, 27 and
 125 C, and the transient ones at 3.0 and 3.6 V too, at every corner; the
 table gives the range over those points. Every figure comes from CI's run
-of `signoff run signoff/bandgap.toml` at commit 15b1eaa, with the core's
+of `signoff run signoff/bandgap.toml` at commit 759e8cf, with the core's
 four drawn cells extracted (C only) and the other cells from their
 schematics, and names its bench. The model row compares the real-number
 model with the transistors over the same auto-zero period; the sequencer
@@ -73,14 +73,14 @@ at a corner where the row does not apply.
 | function_typ, VREF at tt | 1.0185 to 1.0815 V | 1.0493 | | | tran |
 | function, VREF | 1.0185 to 1.0815 V | 1.0493 | 1.0458 | 1.0466 | tran |
 | vref, at the points | 1.0185 to 1.0815 V | 1.0448 to 1.0493 | 1.0458 to 1.0502 | 1.0440 to 1.0485 | tran |
-| vref_mismatch, 3 sigma of 16 seeds | 1.0185 to 1.0815 V | 1.0322 to 1.0635 | 1.0247 to 1.0634 | 1.0332 to 1.0580 | tran |
-| tc, box method | 80 ppm/C | 27.0 | 26.6 | 27.7 | tc |
-| line, 3.0 to 3.6 V | 3 mV | 0.015 | 0.009 | 0.020 | line |
+| vref_mismatch, 3 sigma of 16 seeds | 1.0185 to 1.0815 V | 1.0413 to 1.0585 | 1.0370 to 1.0562 | 1.0385 to 1.0557 | tran |
+| tc, box method | 80 ppm/C | 27.0 | 26.7 | 27.7 | tc |
+| line, 3.0 to 3.6 V | 3 mV | 0.015 | 0.008 | 0.020 | line |
 | iq | 40 uA | 37.04 | (34.05) | (40.18) | tran |
 | ipd | 1 uA | (0.102) | (0.057) | 0.388 | pd |
 | wake, at the points | 20 us | 13.7 to 16.3 | 14.3 to 18.3 | 13.4 to 14.9 | tran |
 | ripple, at the points | 2 mV | 0.24 to 1.27 | 0.25 to 1.05 | 0.27 to 1.68 | tran |
-| az_offset, 16 seeds | 0.3 mV | 0.060 to 0.066 | 0.051 to 0.057 | 0.022 to 0.031 | tran |
+| az_offset, 16 seeds | 0.3 mV | 0.058 to 0.065 | 0.050 to 0.057 | 0.023 to 0.031 | tran |
 | ota_gain, at the points | 66 dB | 103.9 to 110.7 | 106.1 to 110.6 | 100.6 to 110.5 | ota |
 | loop_pm, at the points | 45 deg | 57.3 to 68.5 | 61.3 to 71.5 | 52.7 to 64.7 | stab |
 | zero_pm, at the points | 45 deg | 91.4 to 93.2 | 93.5 to 95.6 | 89.0 to 91.3 | stab |
@@ -88,7 +88,7 @@ at a corner where the row does not apply.
 | startup, VREF after a VDDA ramp, at the points | 1.0185 to 1.0815 V | 1.0448 to 1.0493 | 1.0458 to 1.0502 | 1.0440 to 1.0485 | startup |
 | psrr at 1 MHz (stretch) | 30 dB | 26.8 | 28.0 | 24.8 | psrr |
 | noise at 10 kHz, estimate (stretch) | 1 uV/rtHz | 2.05 | 1.75 | 2.46 | noise |
-| model, VREF of the model against the transistors | 2 mV | 0.067 | 0.062 | 0.032 | model |
+| model, VREF of the model against the transistors | 2 mV | 0.067 | 0.063 | 0.032 | model |
 | seq_bench, failed checks of the bench around the model | 0 | 0 | | | seq (Icarus) |
 | seq_reset, unknown outputs | 0 | 0 | | | seq (Icarus) |
 | flow_route, routing violations | 0 | 0 | | | flow |
@@ -96,8 +96,8 @@ at a corner where the row does not apply.
 | flow_hold, worst hold slack | at least 0 ns | 0.113 | | | flow |
 
 The project adds rows of its own, all met. The table gives them in the
-same way; the supply-order and ramp rows run at ss_cold and ff_hot, as the
-design review ran them.
+same way; the ramp rows run at ss_cold and ff_hot, as the design review
+ran them.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |-----|-------|----|---------|--------|-------|
@@ -108,22 +108,25 @@ design review ran them.
 | startup_ready_lead, the same after a VDDA ramp | 0 us | 0 | 0 | 0 | startup |
 | gap_s2_s3, S2 open to S3 closed, at the points | at least 1 ns | 2.97 to 5.47 | 3.07 to 6.02 | 2.81 to 4.94 | tran |
 | gap_s3_s2, S3 open to S2 closed, at the points | at least 1 ns | 2.97 to 5.47 | 3.07 to 6.02 | 2.81 to 4.94 | tran |
-| gap mismatch rows, 16 seeds | at least 1 ns | 3.85 to 4.01 | 3.95 to 4.15 | 3.89 to 4.03 | tran |
+| gap mismatch rows, 16 seeds | at least 1 ns | 3.87 to 4.01 | 3.95 to 4.18 | 3.91 to 4.03 | tran |
 | guard_idd, supply guard with its shifters, at the points | 0.2 uA | 0.055 to 0.128 | 0.045 to 0.108 | 0.067 to 0.155 | guard |
 | guard_vdda_release, on a 1 ms ramp, at the points | 2.95 V | 2.13 to 2.79 | 2.19 to 2.85 | 2.06 to 2.72 | guard |
 | guard_vddl_release, on a 0.8 ms ramp, at the points | 1.5 V | 1.03 to 1.24 | 1.02 to 1.24 | 1.03 to 1.25 | guard |
 | ipd_vddl_missing, VDDA current with VDDL at 0 | 1 uA | 0.086 | 0.040 | 0.369 | pd |
-| VDDL missing for 100 us: VDDA current, VREF, READY, switch gates | 1 uA, 5 mV, 0.2 V, 0.5 V | | 0.040 uA, 0.000002 mV, 0 V, 0 V | 0.372 uA, 0.00001 mV, 0 V, 0 V | supply_late |
-| VDDL missing for 100 us: overlap, READY lead, VREF peak after | 0 ns, 0 us, 1.0815 V | | 0, 0, 1.0483 V | 0, 0, 1.0524 V | supply_late |
-| VDDL dips to 0 for 10 us: VDDA current, VREF, READY, switch gates | 1 uA, 5 mV, 0.2 V, 0.5 V | | 0.200 uA, 0.050 mV, 0.198 V, 0 V | 0.412 uA, 0.0009 mV, 0.007 V, 0 V | supply_dip |
-| VDDL dips to 0 for 10 us: overlap, READY lead, VREF peak after | 0 ns, 0 us, 1.0815 V | | 0, 0, 1.0493 V | 0, 0, 1.0520 V | supply_dip |
+| VDDL missing for 100 us: VDDA current, VREF, READY, switch gates | 1 uA, 5 mV, 0.2 V, 0.5 V | 0.087 uA, 0.000003 mV, 0 V, 0 V | 0.040 uA, 0.000002 mV, 0 V, 0 V | 0.372 uA, 0.00001 mV, 0 V, 0 V | supply_late |
+| VDDL missing for 100 us: overlap, READY lead, VREF peak after | 0 ns, 0 us, 1.0815 V | 0, 0, 1.0563 V | 0, 0, 1.0483 V | 0, 0, 1.0524 V | supply_late |
+| VDDL dips to 0 for 10 us: VDDA current, VREF, READY, switch gates | 1 uA, 5 mV, 0.2 V, 0.5 V | 0.237 uA, 0.006 mV, 0 V, 0 V | 0.200 uA, 0.050 mV, 0 V, 0 V | 0.412 uA, 0.0009 mV, 0 V, 0 V | supply_dip |
+| VDDL dips to 0 for 10 us: overlap, READY lead, VREF peak after | 0 ns, 0 us, 1.0815 V | 0, 0, 1.0547 V | 0, 0, 1.0493 V | 0, 0, 1.0520 V | supply_dip |
 | VDDA ramps of 1 us and 100 us: READY lead, alive early, overlap | 0 us, 0 us, 0 ns | | 0, 0, 0 | 0, 0, 0 | ramp_1us, ramp_100us |
 | VDDA ramps of 1 us and 100 us: VREF peak | 1.0815 V | | 1.0483 | 1.0522 to 1.0525 | ramp_1us, ramp_100us |
 
-With VDDL dipping to 0 at ss_cold, READY is left to the leakage of its
-unpowered output buffer and decays slowly: it stands at 0.198 V 5 us into
-the dip, against its 0.2 V row, with READY's next stage of 10 fF on the
-pin; its receiver has no supply then either.
+While a supply is missing the supply guard holds READY at VSS, since its
+own output buffer then has no supply; READY stays below 21 nV in the
+second half of the dip. The 16-seed rows take their draws in device
+order, so the 3 sigma figures moved from one run to the next when the
+guard gained a device (vref_mismatch 1.0247 to 1.0635 V at commit
+15b1eaa); the 200-seed run of doc/mismatch.rst gives the spread with its
+sampling error.
 
 The noise figure adds the sampled kT/C of C_os to the .noise result of the
 amplify phase (0.87 and 1.86 uV/rtHz at tt), because ngspice has no
@@ -140,7 +143,8 @@ mirror leg (function_typ), an amplifier cascode tied to the wrong bias
 (ota_gain), a zero-phase gap left open and two phases that overlap for one
 cycle (the sequencer's Icarus benches). The fifth, the VREF pull-down in
 power-down cut, is not caught, because the buffer's output stage pulls
-VREF down as well (signoff/pending). CI took 22 min 42 s on 8 cores.
+VREF down as well (signoff/pending). CI took 21 min 59 s on 8 cores; the
+three CI runs before it on this machine took 22 to 29 min.
 
 Figure 1 shows the whole macro waking up at the three corners, and
 Figure 2 shows VREF against temperature. Both come from the CI run above
@@ -173,7 +177,8 @@ PD resets the sequencer at once, opens every switch, pulls pg to VDDA and
 ng, vbg and VREF to VSS. After PD falls, the sequencer releases the output
 buffer on the second clock edge and the core on the third. The buffer
 takes its bias from the core, so it settles only once the core runs, and
-VREF dips about 0.1 V below ground on the way (listed in signoff/pending).
+VREF dips 0.09 to 0.13 V below ground for 0.7 to 2.7 us on the way (tran,
+every point, CI run at commit 759e8cf; listed in signoff/pending).
 The core then zeroes while the start-up injects into ng, until alive has
 been high for four synchronised cycles. Through this wake zero a settling
 transconductor in the start-up drives ng from A - B, so the offset is
