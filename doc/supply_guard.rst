@@ -217,8 +217,8 @@ supply, and READY followed VDDL down and then decayed only through the
 buffer's leakage: 0.223 V at tt 5 us into the dip, against the 0.2 V row,
 with READY's next stage of 10 fF on the pin (supply_dip, signoff sim at
 commit d4d7026). MGR (1/0.5), driven by pd_guard beside MGA, now holds
-READY at VSS while the guard holds the macro: READY is below 0.1 nV in the
-second half of the dip at all three corners, and the guard's thresholds
+READY at VSS while the guard holds the macro: in the second half of the
+dip READY is 0.13 nV at tt and ss_cold and 21 nV at ff_hot, and the guard's thresholds
 and current are unchanged (supply_dip, supply_late, ramp_1us, ramp_100us
 and guard, signoff sim at commit 8062e7c with the change).
 
