@@ -1,4 +1,4 @@
-* tran: whole macro, PD released at 2 us, one auto-zero period measured
+* tran: whole macro, PD released just after a clock edge, one auto-zero period measured
 * ============================================================================
 * tran.sp    whole-macro transient at one corner
 * ============================================================================
@@ -10,7 +10,9 @@
 
 .param vdd=3.3 vddl=1.8
 
-vpd   pd_in  0 pwl(0 0 10n {vddl} 2u {vddl} 2.005u 0)
+* PD falls 10 ns after the rising clock edge at 1.5 us, the slowest phase:
+* the first edge to see it comes almost a whole period later
+vpd   pd_in  0 pwl(0 0 10n {vddl} 1.51u {vddl} 1.515u 0)
 
 * KLU: the same figures in about a fifth less time
 .options klu

@@ -42,8 +42,8 @@ module sequencer (
     // Reset synchroniser
     // ------------------------------------------------------------------------
 
-    // The buffer is released one cycle before the core, so its first stage
-    // has settled while the core still holds vbg at VSS.
+    // Buffer and core leave power-down together on the second edge after
+    // PD falls, so the buffer follows the tap as the core starts.
     logic reset_meta;
 
     always_ff @(posedge clk or posedge pd) begin
@@ -54,7 +54,7 @@ module sequencer (
         end else begin
             reset_meta <= 1'b0;
             pd_buffer  <= reset_meta;
-            pd_core    <= pd_buffer;
+            pd_core    <= reset_meta;
         end
     end
 
