@@ -42,21 +42,23 @@ module sequencer (
     // Reset synchroniser
     // ------------------------------------------------------------------------
 
-    // Buffer and core leave power-down together on the second edge after
-    // PD falls, so the buffer follows the tap as the core starts.
+    // The buffer leaves power-down on the first edge after PD falls and the
+    // core on the second, so the buffer's first stage has settled before the
+    // core releases vbg. The buffer's enable takes the first flop as it is:
+    // a metastable moment there only delays an analog release by a few ns.
     logic reset_meta;
 
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
             reset_meta <= 1'b1;
-            pd_buffer  <= 1'b1;
             pd_core    <= 1'b1;
         end else begin
             reset_meta <= 1'b0;
-            pd_buffer  <= reset_meta;
             pd_core    <= reset_meta;
         end
     end
+
+    assign pd_buffer = reset_meta;
 
     // ------------------------------------------------------------------------
     // Alive synchroniser

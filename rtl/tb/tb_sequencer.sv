@@ -224,17 +224,20 @@ module tb_sequencer;
                            when, label, phase, wake, settle, ready, s, w, st, r));
     endtask
 
-    // PD released between edges; buffer and core wake on the second edge.
-    // Returns the edge on which pd_core fell.
+    // PD released between edges; the buffer wakes on the first edge and the
+    // core on the second. Returns the edge on which pd_core fell.
     task automatic release_pd(output int release_edge);
         @(posedge clk);
         #(PERIOD * 0.3);
         pd = 1'b0;
+        #(PERIOD * 0.1);
+        if (pd_buffer !== 1'b1 || pd_core !== 1'b1) fail("power-down released before an edge");
         wait_edges(1);
-        if (pd_buffer !== 1'b1 || pd_core !== 1'b1) fail("power-down released one edge after PD");
+        if (pd_buffer !== 1'b0) fail("buffer not released on the first edge after PD");
+        if (pd_core !== 1'b1) fail("core released with the buffer");
+        if (phase !== OFF || wake !== 1'b0 || settle !== 1'b0) fail("outputs moved on the buffer's release edge");
         wait_edges(1);
-        if (pd_buffer !== 1'b0) fail("buffer not released two edges after PD");
-        if (pd_core !== 1'b0) fail("pd_core not released two edges after PD");
+        if (pd_core !== 1'b0) fail("pd_core not released on the second edge after PD");
         release_edge = edge_count;
         if (phase !== OFF || wake !== 1'b0 || settle !== 1'b0) fail("outputs moved on the release edge");
         wait_edges(1);
