@@ -3,7 +3,10 @@
 # ============================================================================
 # Every transistor is drawn as one-finger units by the kit's procedures and
 # placed in rows. Matched pairs sit in common-centroid rows (A B B A) with a
-# dummy at each end. Each unit reaches two routing channels, one above and
+# dummy at each end. The folded-branch sinks are the exception: 15 units a
+# side over two rows put 7 of A and 8 of B in the upper row, so their
+# centroids sit a fifteenth of the row pitch apart. The auto-zero removes
+# the offset this leaves. Each unit reaches two routing channels, one above and
 # one below its row, on metal2 straps: its left diffusion and its gate go
 # up, its right diffusion goes down. Channels run on metal3, and a metal4
 # column on the left joins each net's channel tracks. A p-tap ring on
