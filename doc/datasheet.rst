@@ -177,10 +177,10 @@ runs on the rising edges of CLK as the table gives.
      - Clock edge after PD falls
      - Action
    * - buffer release
-     - 2
+     - 1
      - the buffer leaves power-down, with vbg still held at VSS
    * - core release
-     - 3
+     - 2
      - the core leaves power-down; S1 and S2 close (wake zero) and the
        start-up injects into ng
    * - alive

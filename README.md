@@ -175,7 +175,7 @@ The macro has these ports.
 
 PD resets the sequencer at once, opens every switch, pulls pg to VDDA and
 ng, vbg and VREF to VSS. After PD falls, the sequencer releases the output
-buffer on the second clock edge and the core on the third. The buffer
+buffer on the first clock edge and the core on the second. The buffer
 takes its bias from the core, so it settles only once the core runs, and
 VREF dips 0.09 to 0.13 V below ground for 0.7 to 2.7 us on the way (tran,
 every point, CI run at commit 759e8cf; listed in signoff/pending).
