@@ -13,7 +13,10 @@ vpd   pd_in  0 pwl(0 0 10n {vddl} 2u {vddl} 2.005u 0 40u 0 40.005u {vddl})
 .options klu
 * largest step 50 ns, a twentieth of the clock period: the same figures as
 * 20 ns, with a fifth fewer time points (design review, section 6)
+* ngspice cuts trtol from 7 to 1 in a circuit with XSPICE devices; xtrtol=2
+* keeps every printed figure with a fifth fewer time points (same section)
 .control
+set xtrtol=2
 save v(vref) i(vdda)
 tran 10n 100u 0 50n
 meas tran vref_awake_v avg v(vref) from=30u to=38u

@@ -11,7 +11,10 @@
 .options klu
 * largest step 50 ns, a twentieth of the clock period: the same figures as
 * 20 ns, with a fifth fewer time points (design review, section 6)
+* ngspice cuts trtol from 7 to 1 in a circuit with XSPICE devices; xtrtol=2
+* keeps every printed figure with a fifth fewer time points (same section)
 .control
+set xtrtol=2
 save v(vdda) v(vref) i(vdda) v(ready) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.alive)
 + v(xdut.xcontrol.supply_good)
 tran 10n 1095u 0 50n
