@@ -2,11 +2,12 @@
 * cowbird_control.spice    sequencer co-simulation with its level shifters
 * ============================================================================
 
+* The sequencer's output port buffer, which the flow places, drives both
+* gates, so the chain has no buffer of its own.
 .subckt cowbird_make_delay in out vss vddl
-xbuffer in       vss vss vddl vddl buffered sky130_fd_sc_hd__buf_2
-xdelay0 buffered vss vss vddl vddl delayed0 sky130_fd_sc_hd__dlygate4sd3_1
+xdelay0 in       vss vss vddl vddl delayed0 sky130_fd_sc_hd__dlygate4sd3_1
 xdelay1 delayed0 vss vss vddl vddl delayed1 sky130_fd_sc_hd__dlygate4sd3_1
-xand    buffered delayed1 vss vss vddl vddl out sky130_fd_sc_hd__and2_1
+xand    in delayed1 vss vss vddl vddl out sky130_fd_sc_hd__and2_1
 .ends cowbird_make_delay
 
 .subckt cowbird_control vdda vddl vss clk pd alive ready pd_a pd_a_b pd_buf pd_buf_b wake settle_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b
