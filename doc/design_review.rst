@@ -534,3 +534,17 @@ VREF; the supply-dip deck gave VREF 1.052010 and 1.052041 V at its peak,
 VREF. Every figure moves by less than 0.4 % of its own value. The time
 points fell by a fifth (16 886 to 13 609 accepted at ss_cold, 16 749 to
 13 511 at ff_hot) and the tran run took 62 and 64 s against 71 and 69 s.
+
+ngspice cuts trtol from 7 to 1 in any circuit that holds XSPICE devices,
+so the whole-macro decks ran at a seventh of the usual truncation-error
+tolerance, whatever reltol said. The same decks now set the control
+variable xtrtol to 2. The tran bench at tt (27 C, 3.3 V), ss_cold (-40 C,
+3.0 V) and ff_hot (125 C, 3.6 V), core extracted, at commit 7d0d084 and
+with xtrtol=2 at commit 6fd7055, moved every printed figure by less than
+0.5 %, except the step of ng at tt (0.08391 and 0.08461 mV), which lies
+0.4 % on either side of the figure at reltol 1e-4 (0.08425 mV). The gaps of
+break before make moved by less than 0.1 % (3.9485 and 3.9457 ns at tt). At
+xtrtol=3 the gaps came out 0.7 % short and at 7 by 5 %, so the decks stay
+at 2. The run took 45 s of CPU at tt against 59 s. The document "Run cost
+of the whole-macro transient" gives every figure at the three corners and
+the profile of the run.
