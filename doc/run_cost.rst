@@ -123,10 +123,18 @@ three ramps; tc, line and the model bench run the tran deck) set
 ``xtrtol=2``, which keeps every figure that tran prints within the
 simulator noise (section 4 and the design review, section 6). The make
 delay of each switch lost its input buffer (commit 64e2af1), which is a
-design change: the sequencer's outputs are buffered at its ports by the
-flow's port buffering, so the chain's own buf_2 was a second buffer. The
+design change: the OpenROAD flow places a buffer at each output port of
+the sequencer, so the chain's own buf_2 was a second buffer. The
 gaps of break before make rise by 0.01 to 0.06 ns; the smallest, at ff_hot,
 -40 C, 3.6 V, is 2.819 ns against 2.807 ns.
+
+With both changes (commit 64e2af1) the other whole-macro benches met
+every row at the corner each was run at: startup and pd at tt, supply_dip
+and ramp_100us at ff_hot, supply_late and ramp_1us at ss_cold, with no
+time reversal in the co-simulation. Their figures stay close to those of
+the CI run at commit 759e8cf (VREF peak after the VDDL dip 1.0521 V against
+1.0520 V at ff_hot, after the 1 us ramp 1.0484 V against 1.0483 V at
+ss_cold, power-down current 0.102 uA at tt).
 
 The table gives the CPU seconds of the tran run at each corner, each run
 alone.
