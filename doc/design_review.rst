@@ -548,3 +548,14 @@ xtrtol=3 the gaps came out 0.7 % short and at 7 by 5 %, so the decks stay
 at 2. The run took 45 s of CPU at tt against 59 s. The document "Run cost
 of the whole-macro transient" gives every figure at the three corners and
 the profile of the run.
+
+``make tolerances`` with both changes of that record (xtrtol=2 and the
+make delay without its buffer, commit 64e2af1) gave at ss_cold and ff_hot,
+against the sign-off tolerances: ripple 0.6282 and 0.6263 mV, 1.6663 and
+1.6701 mV; S2 to S3 gap 4.1406 and 4.1369 ns, 3.9909 and 3.9853 ns; offset
+after zeroing 0.05428 and 0.05427 mV, 0.02675 and 0.02682 mV; step of ng
+0.2822 and 0.2808 mV, -0.6159 and -0.6196 mV; V(out) - V(ng) -58.98 and
+-59.55 mV, -198.18 and -198.52 mV. VREF, its peak, the wake-up, READY and
+the supply current agree to five digits or 0.01 %. Every figure moves by
+less than 0.7 %, except V(out) - V(ng) at ss_cold (1.0 %), which spread by
+0.5 % over the runs at trtol 1 and 2 as well.
