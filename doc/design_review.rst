@@ -534,3 +534,28 @@ VREF; the supply-dip deck gave VREF 1.052010 and 1.052041 V at its peak,
 VREF. Every figure moves by less than 0.4 % of its own value. The time
 points fell by a fifth (16 886 to 13 609 accepted at ss_cold, 16 749 to
 13 511 at ff_hot) and the tran run took 62 and 64 s against 71 and 69 s.
+
+ngspice cuts trtol from 7 to 1 in any circuit that holds XSPICE devices,
+so the whole-macro decks ran at a seventh of the usual truncation-error
+tolerance, whatever reltol said. The same decks now set the control
+variable xtrtol to 2. The tran bench at tt (27 C, 3.3 V), ss_cold (-40 C,
+3.0 V) and ff_hot (125 C, 3.6 V), core extracted, at commit 7d0d084 and
+with xtrtol=2 at commit 6fd7055, moved every printed figure by less than
+0.5 %, except the step of ng at tt (0.08391 and 0.08461 mV), which lies
+0.4 % on either side of the figure at reltol 1e-4 (0.08425 mV). The gaps of
+break before make moved by less than 0.1 % (3.9485 and 3.9457 ns at tt). At
+xtrtol=3 the gaps came out 0.7 % short and at 7 by 5 %, so the decks stay
+at 2. The run took 45 s of CPU at tt against 59 s. The document "Run cost
+of the whole-macro transient" gives every figure at the three corners and
+the profile of the run.
+
+``make tolerances`` with both changes of that record (xtrtol=2 and the
+make delay without its buffer, commit 64e2af1) gave at ss_cold and ff_hot,
+against the sign-off tolerances: ripple 0.6282 and 0.6263 mV, 1.6663 and
+1.6701 mV; S2 to S3 gap 4.1406 and 4.1369 ns, 3.9909 and 3.9853 ns; offset
+after zeroing 0.05428 and 0.05427 mV, 0.02675 and 0.02682 mV; step of ng
+0.2822 and 0.2808 mV, -0.6159 and -0.6196 mV; V(out) - V(ng) -58.98 and
+-59.55 mV, -198.18 and -198.52 mV. VREF, its peak, the wake-up, READY and
+the supply current agree to five digits or 0.01 %. Every figure moves by
+less than 0.7 %, except V(out) - V(ng) at ss_cold (1.0 %), which spread by
+0.5 % over the runs at trtol 1 and 2 as well.
