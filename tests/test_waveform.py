@@ -263,3 +263,79 @@ def test_repeated_time_keeps_later_sample_and_backwards_time_fails(tmp_path):
     path.write_text("time vref\n0 1.0\n2e-9 2.0\n1e-9 3.0\n")
     with pytest.raises(MeasureError):
         read_wrdata(path, ["vref"])
+
+
+# ----------------------------------------------------------------------------
+# Tap peak, alive rises and the guard's release
+# ----------------------------------------------------------------------------
+
+def test_vbg_peak_after_release_only(tmp_path):
+    # the operating point before release holds vbg at ARTEFACT, which no figure may read
+    path = tmp_path / "plain.txt"
+    make_tran_case.write(path)
+    assert tran.figures(path, 3, 3.3, 1.8)["vbg_peak_v"] == pytest.approx(1.05, abs=1e-6)
+    path = tmp_path / "bump.txt"
+    make_tran_case.write(path, vbg_bumps=((1e-6, -0.9), (6e-6, 0.3)))
+    assert tran.figures(path, 3, 3.3, 1.8)["vbg_peak_v"] == pytest.approx(1.35, abs=2e-3)
+
+
+@pytest.mark.parametrize("bumps", [((5e-6, 0.2), (9e-6, 0.12)), ((5e-6, 0.12), (9e-6, 0.2))])
+def test_vbg_peak_takes_highest_either_order(tmp_path, bumps):
+    path = tmp_path / "tran.txt"
+    make_tran_case.write(path, vbg_bumps=bumps)
+    assert tran.figures(path, 3, 3.3, 1.8)["vbg_peak_v"] == pytest.approx(1.25, abs=2e-3)
+
+
+@pytest.mark.parametrize("edges, rises", [((4e-6,), 1), ((4e-6, 6e-6, 7e-6), 2), ((1e-6,), 0),
+                                          ((1e-6, 3e-6, 5e-6), 1), ((4e-6, 6e-6), 1)])
+def test_alive_rises_after_release(tmp_path, edges, rises):
+    # PD falls at 2 us: a rise before it is not counted, and a fall is never a rise
+    path = tmp_path / "tran.txt"
+    make_tran_case.write(path, alive_edges=edges)
+    assert tran.figures(path, 3, 3.3, 1.8)["alive_rises"] == rises
+
+
+def test_wake_from_guard_release(tmp_path):
+    # VREF starts at the guard's release, 6 us after PD falls
+    band = 0.005 * (1.05 + RIPPLE_MEAN) - RIPPLE_MEAN
+    settle = math.log(1.05 / band) * make_tran_case.TAU
+    path = tmp_path / "startup.txt"
+    make_tran_case.write(path, guard_at=8e-6, ready_at=15e-6, alive_edges=(5e-6, 9e-6, 10e-6, 11e-6, 12e-6))
+    found = tran.figures(path, 3, 3.3, 1.8, "guard")
+    assert found["wake_us"] == pytest.approx(1e6 * settle, abs=0.01)
+    assert found["alive_rises"] == 2
+    # taken from PD the same run reads 6 us longer and counts the early rise
+    found = tran.figures(path, 3, 3.3, 1.8, "pd")
+    assert found["wake_us"] == pytest.approx(1e6 * settle + 6, abs=0.01)
+    assert found["alive_rises"] == 3
+
+
+def test_guard_takes_last_release(tmp_path):
+    path = tmp_path / "startup.txt"
+    make_tran_case.write(path, guard_at=8e-6, guard_edges=(3e-6, 4e-6, 8e-6), ready_at=15e-6)
+    assert tran.guard_release(*_time_and(path, "good"), 1.65) == pytest.approx(8e-6, abs=6e-9)
+
+
+def _time_and(path, name):
+    wave = tran.read_wrdata(path, [name])
+    return wave["time"], wave[name]
+
+
+@pytest.mark.parametrize("edges", [(), (8e-6, 30e-6)])
+def test_guard_never_releasing_or_falling_back_fails(tmp_path, edges):
+    path = tmp_path / "startup.txt"
+    make_tran_case.write(path, guard_at=8e-6, guard_edges=edges, ready_at=15e-6)
+    with pytest.raises(MeasureError):
+        tran.figures(path, 3, 3.3, 1.8, "guard")
+
+
+def test_guard_release_needs_its_vector(tmp_path, capsys):
+    path = tmp_path / "startup.txt"
+    make_tran_case.write(path, guard_at=8e-6, ready_at=15e-6)
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    drop = header.index("good")
+    path.write_text("\n".join(" ".join(field for index, field in enumerate(line.split()) if index != drop)
+                              for line in lines) + "\n")
+    assert tran.main([str(path), "--release", "guard", "--vdda", "3.3", "--vddl", "1.8"]) == 1
+    assert "no vector good" in capsys.readouterr().out

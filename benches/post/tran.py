@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waveform import MeasureError, print_figures, average, crossings, gated_mean, peak_to_peak, period, read_wrdata, settling
 
-VECTORS = ["vref", "idd", "offset", "s4", "pd", "outng", "vbg", "top", "s2", "s3", "ready", "ng"]
+VECTORS = ["vref", "idd", "offset", "s4", "pd", "outng", "vbg", "top", "s2", "s3", "ready", "ng", "alive"]
 
 # An S2 or S3 switch conducts once its gate is a threshold above its channel,
 # which sits at VBE (0.5 V or more), so a gate below 1.0 V is off at every
@@ -64,14 +64,42 @@ def ng_step(time, ng, s4, level):
     return float(steps[np.argmax(np.abs(steps))])
 
 
-def figures(path, period_number, vdda, vddl):
-    wave = read_wrdata(path, VECTORS)
-    time = wave["time"]
-    start, end = period(time, wave["s4"], vdda / 2, period_number)
-    released = crossings(time, wave["pd"], vddl / 2, rising=False)
+def pd_release(time, pd, level):
+    """The one fall of PD through level."""
+    released = crossings(time, pd, level, rising=False)
     if len(released) != 1:
         raise MeasureError(f"PD falls {len(released)} times, once is expected")
-    release = released[0]
+    return released[0]
+
+
+def guard_release(time, good, level):
+    """The last rise of the supply guard's good signal through level; the
+    guard must hold it high from there to the end of the run."""
+    rises = crossings(time, good, level, rising=True)
+    if len(rises) == 0:
+        raise MeasureError("the supply guard never releases the macro")
+    if good[-1] <= level:
+        raise MeasureError("the supply guard holds the macro at the end of the run")
+    return rises[-1]
+
+
+def alive_rises(time, alive, level, release):
+    """Rises of alive through level after release."""
+    rises = crossings(time, alive, level, rising=True)
+    return int(np.count_nonzero(rises > release))
+
+
+def figures(path, period_number, vdda, vddl, release_by="pd"):
+    """release_by is "pd" (PD falling) or "guard" (the supply guard letting
+    go after a VDDA ramp); the wake, the peaks and the alive count start there."""
+    if release_by not in ("pd", "guard"):
+        raise MeasureError(f"unknown release {release_by}")
+    wave = read_wrdata(path, VECTORS + (["good"] if release_by == "guard" else []))
+    time = wave["time"]
+    start, end = period(time, wave["s4"], vdda / 2, period_number)
+    release = pd_release(time, wave["pd"], vddl / 2)
+    if release_by == "guard":
+        release = guard_release(time, wave["good"], vdda / 2)
     vref = average(time, wave["vref"], start, end)
     wake = settling(time, wave["vref"], vref, 0.005, release)
     ready_rises = crossings(time, wave["ready"], vddl / 2, rising=True)
@@ -86,6 +114,8 @@ def figures(path, period_number, vdda, vddl):
         # the highest VREF from PD release on; before release the supplies
         # are still settling from the operating point
         "vref_peak_v": float(wave["vref"][time >= release].max()),
+        "vbg_peak_v": float(wave["vbg"][time >= release].max()),
+        "alive_rises": alive_rises(time, wave["alive"], vdda / 2, release),
         # how long READY rises before VREF settles into its band, zero where
         # READY follows, and how long it follows
         "ready_lead_us": 1e6 * max(0.0, release + wake - ready_rises[0]),
@@ -106,13 +136,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("path")
     parser.add_argument("--period", type=int, default=3, help="rising edge of s4 that opens the window")
+    parser.add_argument("--release", choices=["pd", "guard"], default="pd", help="event that starts the wake")
     parser.add_argument("--vdda", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--vddl", type=float, default=float(os.environ.get("SIGNOFF_VDDL", "nan")))
     args = parser.parse_args(argv)
     try:
         if args.vdda != args.vdda or args.vddl != args.vddl:
             raise MeasureError("the supplies are unknown: give --vdda and --vddl")
-        found = figures(args.path, args.period, args.vdda, args.vddl)
+        found = figures(args.path, args.period, args.vdda, args.vddl, args.release)
     except MeasureError as error:
         print(f"error: tran post: {error}")
         return 1
