@@ -32,8 +32,8 @@ drawn only while injecting
 MAPD, MAPDN 0.42/1: no load
 current and alive low in
 power-down} 720 560 0 0 0.22 0.22 {layer=8}
-T {MJ 0.42/1: switch of the
-full injector, on while alive is low
+T {MJ 0.42/20: about 1.6 uA,
+ng rises 0.2 V/us
 MJF 0.42/1: off once the
 latch holds fired} 940 120 0 0 0.22 0.22 {layer=8}
 T {MJW0 to MJW3 0.42/20 in series:
@@ -469,7 +469,7 @@ N 800 190 800 210 {lab=weak_3}
 C {lab_pin.sym} 800 200 0 1 {name=l31 sig_type=std_logic lab=weak_3}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 900 0 0 0 {name=MJ
 W=0.42
-L=1
+L=20
 body=vdda
 nf=1
 mult=1
@@ -496,8 +496,8 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 880 80 0 0 {name=l33 sig_type=std_logic lab=fired}
-C {lab_pin.sym} 920 30 0 1 {name=l34 sig_type=std_logic lab=inject_r}
-C {lab_pin.sym} 920 50 0 1 {name=l34b sig_type=std_logic lab=inject_full}
+N 920 30 920 50 {lab=inject_full}
+C {lab_pin.sym} 920 40 0 1 {name=l34 sig_type=std_logic lab=inject_full}
 N 800 270 800 300 {lab=inject}
 N 800 300 920 300 {lab=inject}
 N 920 110 920 300 {lab=inject}
@@ -1085,25 +1085,3 @@ m=1
 value=3f}
 C {lab_pin.sym} 1840 1150 0 1 {name=lw_pg_clamp sig_type=std_logic lab=pg_clamp}
 C {lab_pin.sym} 1840 1210 0 1 {name=lv_pg_clamp sig_type=std_logic lab=vss}
-T {Full injection} 2780 -200 0 0 0.45 0.45 {layer=4}
-T {RJ res_high_po 0.35/2600, about 2.6 MOhm:
-about 1.1 uA at tt. A resistor from VDDA
-spans far less over the corners than the
-0.42/20 PMOS with its gate at VSS that it
-replaces, which ran ng up at 0.4 V/us at ff,
-3.6 V, -40 C, where the tap overshot to
-1.35 V, and at 0.11 V/us at ss, 3.0 V, 125 C.} 2780 120 0 0 0.22 0.22 {layer=8}
-C {sky130_fd_pr/res_high_po.sym} 2820 0 0 0 {name=RJ
-W=0.35
-L=2600
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 2820 -30 0 1 {name=lrj0 sig_type=std_logic lab=inject_r}
-C {lab_pin.sym} 2820 30 0 1 {name=lrj1 sig_type=std_logic lab=inject_full}
-C {lab_pin.sym} 2800 0 0 0 {name=lrj2 sig_type=std_logic lab=vss}
-C {capa.sym} 1980 1180 0 0 {name=CW_inject_r
-m=1
-value=2f}
-C {lab_pin.sym} 1980 1150 0 1 {name=lw_inject_r sig_type=std_logic lab=inject_r}
-C {lab_pin.sym} 1980 1210 0 1 {name=lv_inject_r sig_type=std_logic lab=vss}
