@@ -30,3 +30,19 @@ Fix, not built: give the amplifier's bias nodes a defined state in
 power-down that matches the running one, for example a PD-gated trickle
 into pb, or delay the wake zero until nbias and pb are up; either changes
 the drawn amplifier or the start-up. The row stays in signoff/pending.
+
+Later runs
+----------
+
+The start-up's vbg hold and gate-line clamp (commit 025aed4) shorten the
+wake at ss_cold, -40 C on the startup bench from 21.52 to 19.55 us from the
+guard's release, but alive still rises twice (``signoff sim``, core
+extracted). The next scratch runs showed the mechanism in more detail: the
+amplifier's output, joined to inn in the wake zero, moves as its gain-boost
+loops start, and C_os kicks A by -50 to -300 mV, so the settling loop pulls
+ng down. The same happens on the tran bench whenever the start is slow
+enough to meet the amplifier's start (doc/failures/startup_overshoot.rst).
+A trickle into nbias in power-down would cost about twenty times its own
+current through the amplifier's and the buffer's mirrors, so the 0.5 uA
+target allows only about 5 nA, too little to charge nb2 within the guard's
+hold after a ramp (design review, section 7).

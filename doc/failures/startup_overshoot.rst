@@ -1,0 +1,125 @@
+Tap overshoot in the start-up
+=============================
+
+The start-up injects into ng until vbg rises above A, and the tap then
+overshoots its final value. In the tran bench at ff, 3.6 V, -40 C vbg
+peaks at 1.351 V, against a final 1.044 V, and ng reaches 0.94 V against
+its settled 0.67 V (``signoff sim`` at commit 7d0d084, core extracted). VREF
+does not follow, because the buffer is still starting, but the buffer is
+slowed on purpose for this reason only.
+
+Causes
+------
+
+Three lags let the injector run on after the core has its current.
+
+- pg starts at VDDA. MN must slew the 5 pF gate line by about one
+  threshold before the legs conduct, so ng is already above its final
+  level when the core current appears (0.82 V at ff, 3.6 V, -40 C).
+- The buffer's release pulls vbg to -0.4 to -0.64 V through the gate of
+  its input pair, on the same clock edge as the core's release, and vbg
+  must climb back before alive can rise.
+- The tap has about 0.5 us of time constant (463 kOhm against the
+  buffer's input pair), so vbg lags the leg current.
+
+The injector is a PMOS with its gate at VSS, so its current spans about
+3.7 to 1 between ff, 3.6 V, -40 C (ng rises 0.4 V/us) and ss, 3.0 V,
+125 C (0.11 V/us). An injector slow enough for the first is too slow for
+the second.
+
+Fix built
+---------
+
+Two changes in the start-up, each seen to help in every run made:
+
+- MVC holds vbg at VSS until the wake zero starts (a NOR of wake and
+  alive), so the buffer's release no longer pulls vbg below VSS.
+- A follower (MPC) clamps pg to about two diode drops below VDDA less one
+  threshold during the wake zero, so the gate line is slewed at once and
+  MN works on a conducting mirror.
+
+The table gives the figures from the tran and startup benches
+(``signoff sim``, core extracted), before the change (commit 7d0d084) and
+after it (commit 025aed4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - vbg peak, tran, ff, 3.6 V, -40 C (V)
+     - 1.351
+     - 1.291
+   * - vbg peak, tran, tt, 3.3 V, 27 C (V)
+     -
+     - 1.133
+   * - wake, tran, ff, 3.6 V, -40 C (us)
+     - 12.93
+     - 12.93
+   * - wake, tran, tt, 3.3 V, 27 C (us)
+     - 14.57
+     - 14.59
+   * - wake, tran, ss, 3.0 V, 125 C (us)
+     - 17.75
+     - 16.75
+   * - wake from the guard, startup, ss_cold, -40 C (us)
+     - 21.52
+     - 19.55
+   * - alive rises, startup, ss_cold, -40 C
+     - 2
+     - 2
+   * - power-down current, pd, ff, 3.6 V, 125 C (uA)
+     - 0.388
+     - 0.390
+
+The tap still overshoots, and the row vbg_peak stays open.
+
+Attempts that failed
+--------------------
+
+Each was a scratch run of the netlists that `signoff sim` wrote at commit
+7d0d084 (core extracted), with the change patched in.
+
+- Full injector at half strength (two 0.42/20 in series): vbg peak
+  1.188 V at ff, 3.6 V, -40 C. At a quarter (four in series) 1.078 V, but
+  the startup bench at ss_cold, -40 C then woke three times and took
+  26.5 us, and the tran wake at ss, 3.0 V, 125 C rose to 21.1 us.
+- With the pg clamp and the vbg hold, half strength gave 1.151 V at ff,
+  3.6 V, -40 C and 18.93 us of wake at ss, 3.0 V, 125 C; a quarter gave
+  1.068 V and 21.01 us, over the 20 us row.
+- The comparator reading the top of the output string in place of the
+  tap: 1.333 V. The top sits 27 kOhm above the tap and sees the same
+  capacitance.
+- Setting the first-alive latch from a third device of the settling pair
+  (A above B by about 15 mV): the amplifier's own start kicks A by -50 to
+  -300 mV through C_os in the same microsecond, so A - B gives no clean
+  sign of a conducting core, and the latch did not set before alive.
+- A current of about 1.5 uA into nbias from release until alive, so the
+  amplifier is biased before the core starts: the buffer, biased from the
+  same line, then followed the tap's overshoot and VREF peaked at 1.289 V.
+- The full injector set by a 2.6 MOhm res_high_po (0.35/2600) from VDDA
+  through a switch, with the clamp and the hold above (commit 493458d,
+  ``signoff sim``): the tap stayed at or below 1.072 V at all six ff
+  points and at ss and tt, -40 C, but the slower start fell into the
+  amplifier's own wake (below), alive rose three times, and the wake took
+  22.28 us at ss, 3.0 V, -40 C and 18.11 us at tt, 3.0 V, -40 C. It was
+  backed out.
+- That resistor injector with the nbias current above: alive rose once
+  and the wake took 17.15 us at tt, 3.0 V, -40 C, but at ff, 3.6 V, -40 C
+  the tap peaked at 1.163 V and VREF at 1.090 V (scratch runs of the netlists of commit 493458d).
+
+What is left
+------------
+
+Every slower start runs into the error amplifier's own wake. Its bias
+comes from nbias, which only rises once the core's mirror conducts, and its
+gain-boost loops start off (doc/failures/second_wake.rst). For the next
+microsecond or two the amplifier's output, joined to inn, moves by tens of
+millivolts, and C_os (5.9 pF, outer plate on A) kicks A by -50 to -300 mV.
+The settling loop reads that as a core above its current and pulls ng
+down, and alive falls. A start-up without overshoot at ff, -40 C therefore
+needs the amplifier settled before the core conducts, without waking the
+buffer early: a bias line of its own for the amplifier, or a wake zero that
+closes S2 only once the amplifier's bias is up. Both change a drawn cell,
+the mirror cell or the sequencer.
