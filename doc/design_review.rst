@@ -534,3 +534,88 @@ VREF; the supply-dip deck gave VREF 1.052010 and 1.052041 V at its peak,
 VREF. Every figure moves by less than 0.4 % of its own value. The time
 points fell by a fifth (16 886 to 13 609 accepted at ss_cold, 16 749 to
 13 511 at ff_hot) and the tran run took 62 and 64 s against 71 and 69 s.
+
+7 Power-down state
+------------------
+
+Every node of the core that sets the wake has a driven state in
+power-down except the error amplifier's internal nodes, the two plates of
+C_os and three nodes of the start-up whose switches are open. The amplifier's only bias input is nbias, which the mirror cell pulls
+to VSS, so pb, nb2, pcas, the gain-boost gates and the output take whatever
+state leakage and the last event left. After a VDDA ramp at ss_cold,
+-40 C they sit at 2.42, 0.07, about 0 and 1.09 V when the guard lets go;
+after the 1.5 us power-down of the tran bench at ss, 3.0 V, 125 C they sit
+at 2.25, 0.49, 0.02 and 3.00 V (scratch runs of the startup and tran
+netlists written by ``signoff sim`` at commit 7d0d084, core extracted).
+
+A trickle into nbias was not built. Through the amplifier's mirrors and the
+buffer's bias it would cost about twenty times its own current, so the
+0.11 uA left under the 0.5 uA target allows about 5 nA, which needs of the
+order of 100 us to bring nb2 (about 1.7 pF) near its running level after a
+VDDA ramp, against the 5 to 15 us for which the guard holds the macro. A
+larger current into nbias from release until alive biased the amplifier
+before the core started, but the buffer, biased from the same line, then
+followed the tap's overshoot (doc/failures/startup_overshoot.rst, last
+attempt). The mirror cell's nbias pull-down would also have to go.
+
+The table gives the state of each node in power-down, the device that
+holds it and the current of its cell from VDDA in the pd bench at ff,
+3.6 V, 125 C, which draws 0.388 uA in all (scratch run of the pd netlist
+of commit 7d0d084 with one supply source per cell, core extracted). With
+the start-up's vbg hold and gate-line clamp (commit 025aed4) the pd bench
+draws 0.390 uA there (``signoff sim``), so the start-up's share rises by
+about 2 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - State in power-down
+     - Held by
+     - Cell current from VDDA
+   * - pg
+     - VDDA
+     - MPD of cowbird_core_mirror
+     - 220 nA, the leakage of the mirror legs
+   * - nbias
+     - VSS
+     - MND of cowbird_core_mirror
+     - in the mirror's share
+   * - ng
+     - VSS
+     - MPD of cowbird_hold
+     - none (no VDDA path)
+   * - a, b, e8, top
+     - VSS
+     - R2a, R2b and the output string
+     - none
+   * - vbg
+     - VSS, and until the wake zero
+     - MVC of cowbird_startup, gated by the NOR of wake and alive
+     - in the start-up's share
+   * - alive
+     - VSS
+     - MAPDN of cowbird_startup, and the guard's pull-down
+     - in the start-up's share
+   * - start-up latch (fired), settling tail and output
+     - VSS
+     - MFR, MTC and MSC (settle_b and the inverse of wake high)
+     - 1.2 nA for the whole start-up
+   * - pg_clamp
+     - near VDDA, with no current
+     - MCD1 and MCD2, whose sink (MCS0, MCS1) is off outside the wake zero
+     - in the start-up's share
+   * - cmp, tail of the comparator, inject
+     - not driven; their switches (MTPD, MJPD) are open
+     - none
+     - none
+   * - pb, nb2, pcas, gcl, gcr, fold nodes, out of the amplifier
+     - not driven (see above)
+     - none
+     - 6.2 nA for the whole amplifier
+   * - inn and the outer plate of C_os
+     - floating on C_os, 0.19 V after the ramp above
+     - none
+     - none
+
+The control block and the buffer draw the other 0.16 uA.
