@@ -555,7 +555,7 @@ order of 100 us to bring nb2 (about 1.7 pF) near its running level after a
 VDDA ramp, against the 5 to 15 us for which the guard holds the macro. A
 larger current into nbias from release until alive biased the amplifier
 before the core started, but the buffer, biased from the same line, then
-followed the tap's overshoot (doc/failures/startup_overshoot.rst, last
+followed the tap's overshoot (failure note "Tap overshoot in the start-up", fifth
 attempt). The mirror cell's nbias pull-down would also have to go.
 
 The table gives the state of each node in power-down, the device that

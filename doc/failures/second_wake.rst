@@ -41,7 +41,7 @@ extracted). The next scratch runs showed the mechanism in more detail: the
 amplifier's output, joined to inn in the wake zero, moves as its gain-boost
 loops start, and C_os kicks A by -50 to -300 mV, so the settling loop pulls
 ng down. The same happens on the tran bench whenever the start is slow
-enough to meet the amplifier's start (doc/failures/startup_overshoot.rst).
+enough to meet the amplifier's start (failure note "Tap overshoot in the start-up").
 A trickle into nbias in power-down would cost about twenty times its own
 current through the amplifier's and the buffer's mirrors, so the 0.5 uA
 target allows only about 5 nA, too little to charge nb2 within the guard's

@@ -114,7 +114,7 @@ What is left
 
 Every slower start runs into the error amplifier's own wake. Its bias
 comes from nbias, which only rises once the core's mirror conducts, and its
-gain-boost loops start off (doc/failures/second_wake.rst). For the next
+gain-boost loops start off (failure note "Second wake after a VDDA ramp at -40 C"). For the next
 microsecond or two the amplifier's output, joined to inn, moves by tens of
 millivolts, and C_os (5.9 pF, outer plate on A) kicks A by -50 to -300 mV.
 The settling loop reads that as a core above its current and pulls ng
