@@ -46,3 +46,20 @@ A trickle into nbias in power-down would cost about twenty times its own
 current through the amplifier's and the buffer's mirrors, so the 0.5 uA
 target allows only about 5 nA, too little to charge nb2 within the guard's
 hold after a ramp (design review, section 7).
+
+A wake zero that waits for alive
+--------------------------------
+
+The sequencer was given a state before the wake zero in which wake and
+settle are high but every switch is open, left when the synchronised
+alive is high, so that C_os joins A only once the core runs; the wake
+zero then ended on the same edge as before. On the startup bench at -40 C
+alive still rose 2 to 3 times (tt 2, ss_cold 2, ff_hot 3), the tap peaked
+at 1.27 to 1.61 V, and VREF took 23.6 us from the guard at ss_cold and
+peaked at 1.25 V there (``signoff sim``, core extracted, start-up of
+commit 025aed4). S2 now closed onto a core already at its current, and
+C_os, floating until then, kicked A at that moment instead. With the
+slower resistor injector of commit 493458d the tap stayed at 1.12 to
+1.24 V, but alive still rose 2 to 3 times and the tran bench at ff, 3.6 V,
+-40 C woke three times with VREF at 1.148 V. Both were backed out, and the
+sequencer keeps S1 and S2 closed from the release.
