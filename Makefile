@@ -79,7 +79,7 @@ clean:
 # ----------------------------------------------------------------------------
 # Each target installs what it needs first, so both work on a fresh machine.
 
-.PHONY: setup main test deadband deadwake ngstep loopstep ota-margin signoff crossings mismatch tolerances ramps
+.PHONY: setup main test deadband deadwake ngstep loopstep ota-margin signoff crossings mismatch tolerances ramps supply-current
 
 setup:
 	tools/setup.sh
@@ -128,6 +128,13 @@ mismatch: setup all
 	benches/mismatch/shares.sh 100 2
 	signoff sim signoff/bandgap.toml tran --corner ff_hot --at temp=-40 --at vdd=3.6 --samples 16 -j 4 \
 	    --out $(BUILD)/mismatch/wake_ff_cold
+
+# the supply current of each block over CI's 16 mismatch seeds at tt, about
+# ten minutes on two cores, recorded in doc/supply_current.rst
+supply-current: setup all
+	signoff sim benches/supply_current.toml supply_current --corner tt --at temp=27 --at vdd=3.3 --samples 16 -j 2 \
+	    --out $(BUILD)/supply_current > $(BUILD)/supply_current.log 2>&1 || { tail -5 $(BUILD)/supply_current.log; exit 1; }
+	$(PYTHON) benches/post/supply_table.py $(BUILD)/supply_current --samples 16
 
 # ----------------------------------------------------------------------------
 # Supply ramps
