@@ -6,15 +6,16 @@ S {}
 E {}
 T {cowbird_core_mirror    PMOS mirror of the bandgap core} -20 -340 0 0 0.6 0.6 {}
 T {Every unit is two 12/20 devices in series, 480 um2 at about 0.7 V of overdrive and 2.2 uA.
-Only the master, A, B and out sit on pg, so the gate line's pole stays near 400 kHz.} -20 -280 0 0 0.3 0.3 {}
-T {Master, 4 units} 100 -200 0 0 0.45 0.45 {layer=4}
+Only the master, A, B and out sit on pg, so the gate line's pole stays well above the loop crossover.} -20 -280 0 0 0.3 0.3 {}
+T {Master, 3 units} 100 -200 0 0 0.45 0.45 {layer=4}
 T {Legs} 560 -200 0 0 0.45 0.45 {layer=4}
 T {Bias leg} 880 -200 0 0 0.45 0.45 {layer=4}
 T {Power-down} 1020 -200 0 0 0.45 0.45 {layer=4}
-T {MM0 to MM3: 4x the leg
+T {MM0 to MM2: 3x the leg
 current, master gm over
-about 8 pF of gate line} 120 220 0 0 0.22 0.22 {layer=8}
-T {8.8 uA} 260 -120 0 0 0.25 0.25 {layer=7}
+the gate line; a fourth
+unit cost 2 uA of supply} 120 220 0 0 0.22 0.22 {layer=8}
+T {6.6 uA} 210 -120 0 0 0.25 0.25 {layer=7}
 T {MLA, MLB, MLO: one
 unit each, 3 sigma
 ratio 0.36 %} 580 250 0 0 0.22 0.22 {layer=8}
@@ -23,16 +24,20 @@ T {2.2 uA} 680 -120 0 0 0.25 0.25 {layer=7}
 T {2.2 uA} 780 -120 0 0 0.25 0.25 {layer=7}
 T {MBP 1.5/20: a quarter
 of a leg, no matching
-MBN 1/4: nbias diode} 880 230 0 0 0.22 0.22 {layer=8}
+MBN 4/16: nbias diode,
+the W/L of its 1/4 copies
+at 16x their area, since
+the amplifier and buffer
+currents follow its Vth} 880 230 0 0 0.22 0.22 {layer=8}
 T {0.5 uA} 940 -120 0 0 0.25 0.25 {layer=7}
 T {MPD 1/1: pg to VDDA
 MND 1/1: parks nbias} 1040 230 0 0 0.22 0.22 {layer=8}
-T {pg along four legs,
-about 200 um} -40 280 0 0 0.22 0.22 {layer=8}
+T {pg along the master
+and legs, about 200 um} -40 280 0 0 0.22 0.22 {layer=8}
 C {iopin.sym} -40 -60 0 0 {name=p0 lab=vdda}
 N -40 -60 1060 -60 {lab=vdda}
 C {iopin.sym} -40 160 0 0 {name=p1 lab=pg}
-N -40 160 420 160 {lab=pg}
+N -40 160 320 160 {lab=pg}
 C {capa.sym} 0 220 0 0 {name=CW_pg
 m=1
 value=20f}
@@ -134,38 +139,6 @@ C {lab_pin.sym} 320 40 0 1 {name=lm2 sig_type=std_logic lab=mm2_mid}
 N 320 110 320 160 {lab=pg}
 C {lab_pin.sym} 280 0 0 0 {name=lgb2 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 280 80 0 0 {name=lga2 sig_type=std_logic lab=pg}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 400 0 0 0 {name=MM3B
-W=12
-L=20
-body=vdda
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 400 80 0 0 {name=MM3A
-W=12
-L=20
-body=vdda
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-N 420 -60 420 -30 {lab=vdda}
-N 420 30 420 50 {lab=mm3_mid}
-C {lab_pin.sym} 420 40 0 1 {name=lm3 sig_type=std_logic lab=mm3_mid}
-N 420 110 420 160 {lab=pg}
-C {lab_pin.sym} 380 0 0 0 {name=lgb3 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 380 80 0 0 {name=lga3 sig_type=std_logic lab=pg}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 560 0 0 0 {name=MLAB
 W=12
 L=20
@@ -279,8 +252,8 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 900 130 0 0 {name=MBN
-W=1
-L=4
+W=4
+L=16
 body=vss
 nf=1
 mult=1

@@ -10,12 +10,14 @@ T {The error amplifier drives ng through S4. MN's source degeneration puts ng wi
 T {Master sink} 120 -170 0 0 0.45 0.45 {layer=4}
 T {Hold capacitor} 400 -170 0 0 0.45 0.45 {layer=4}
 T {MN nfet_05v0_nvt 10/4: native,
-about 0.3 V of Vgs at 8.8 uA} 240 -40 0 0 0.22 0.22 {layer=8}
-T {8.8 uA} 240 40 0 0 0.25 0.25 {layer=7}
-T {RS0 to RS2 1.41/50 in series:
-Rs about 36 kOhm puts ng
+about 0.3 V of Vgs at 6.6 uA} 240 -40 0 0 0.22 0.22 {layer=8}
+T {6.6 uA} 240 40 0 0 0.25 0.25 {layer=7}
+T {RS0 to RS3 1.41/50 in series:
+Rs about 48 kOhm puts ng
 near VBE and sets the ng to
-current gain of the loop} 240 140 0 0 0.22 0.22 {layer=8}
+current gain of the loop;
+4/3 of the value for a
+4-unit master keeps both} 240 140 0 0 0.22 0.22 {layer=8}
 T {CH0 to CH3 32 x 32: C_hold
 about 8 pF, with gm_ota and
 MN's gm sets the loop crossover} 380 -60 0 0 0.22 0.22 {layer=8}
@@ -72,8 +74,17 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 200 300 0 0 {name=l3 sig_type=std_logic lab=vss}
-N 220 330 220 370 {lab=vss}
-C {lab_pin.sym} 220 370 0 1 {name=l4 sig_type=std_logic lab=vss}
+N 220 330 220 370 {lab=rs_3}
+C {lab_pin.sym} 220 350 0 1 {name=l7 sig_type=std_logic lab=rs_3}
+C {sky130_fd_pr/res_high_po.sym} 220 400 0 0 {name=RS3
+W=1.41
+L=50
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 200 400 0 0 {name=l8 sig_type=std_logic lab=vss}
+N 220 430 220 470 {lab=vss}
+C {lab_pin.sym} 220 470 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -30 0 0 {name=CH0 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -30 0 0 {name=CH1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -30 0 0 {name=CH2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
