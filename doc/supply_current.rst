@@ -1,0 +1,157 @@
+Supply current
+==============
+
+The macro draws its analog supply current through the core's mirror, the
+error amplifier, the output buffer, the start-up and the supply guard with
+its level shifters. The core mirror carries the master leg, the three legs
+A, B and out, and the bias leg, whose NMOS diode MBN sets nbias. The error
+amplifier and the buffer take every bias current from nbias through NMOS
+copies of MBN, so together they draw about 20 uA of the total on one bias
+voltage.
+
+1 Bench
+-------
+
+benches/supply_current.sp runs the tran bench's stimuli around a
+bench-only copy of the macro (benches/lib/split.spice), in which each
+block draws from a supply source of its own and the mirror's four leg
+outputs run through zero-volt sources. Each current is averaged over the
+third auto-zero period, the window of the tran bench's idd_ua. The copy
+keeps the instance order of the product netlists, so a seed draws the same
+mismatch as in the tran bench, and each seed's total matches the tran
+bench's idd_ua to 0.1 nA. ``make supply-current`` runs the bench over the
+16 fixed seeds of CI's mismatch rows at tt, 3.3 V and 27 C, and
+benches/post/supply_table.py prints the mean and sigma of each block.
+Sigma is taken over the 16 samples (n - 1).
+
+2 Current by block
+------------------
+
+The table gives each block's current over the 16 seeds, before and after
+the change of section 3. Both runs simulate the core's four drawn cells
+from their extraction and the other cells from their schematics. The
+first ran at commit bec27ce, the second at commit 29d8b33.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Mean before (uA)
+     - Sigma before (uA)
+     - Mean after (uA)
+     - Sigma after (uA)
+   * - core master leg
+     - 8.067
+     - 0.025
+     - 6.049
+     - 0.021
+   * - core leg A
+     - 2.027
+     - 0.008
+     - 2.027
+     - 0.009
+   * - core leg B
+     - 2.027
+     - 0.004
+     - 2.026
+     - 0.004
+   * - core output leg
+     - 2.022
+     - 0.006
+     - 2.021
+     - 0.007
+   * - bias leg
+     - 0.556
+     - 0.004
+     - 0.556
+     - 0.004
+   * - error amplifier
+     - 10.277
+     - 0.731
+     - 8.811
+     - 0.571
+   * - buffer
+     - 11.490
+     - 0.690
+     - 11.349
+     - 0.353
+   * - start-up
+     - 0.376
+     - 0.002
+     - 0.376
+     - 0.002
+   * - supply guard and shifters
+     - 0.121
+     - 0.001
+     - 0.121
+     - 0.001
+   * - total
+     - 36.963
+     - 1.201
+     - 33.336
+     - 0.725
+   * - total, mean plus 3 sigma
+     - 40.57
+     -
+     - 35.51
+     -
+
+The mirror legs spread by 1 % or less of their current. Nearly all of the
+spread lies in the error amplifier and the buffer, and before the change
+their currents were correlated (0.41 over the 16 seeds), because both copy
+the threshold of the small diode MBN (1/4, 4 um2). The rest of each
+block's spread comes from its own 1/4 copy of MBN and its PMOS mirrors.
+
+3 Design
+--------
+
+MBN and the buffer's copy MNB are now 4/16, the same W/L at 16 times the
+area, which takes their share of the spread down by a factor of 4. The
+error amplifier's copy MNB1 (1/4) is inside the drawn cell and is left as
+it is, so the amplifier now carries the largest spread. Since MNB1 is
+shorter than the new diode, the amplifier draws 14 % less than before at
+tt, while the buffer, whose copy matches the diode, keeps its current.
+
+The master leg has three mirror units in place of four, which saves 2 uA.
+MN's source resistor grows from three to four 1.41/50 segments (about
+48 kOhm), so the loop's gain from ng to the leg current, and the level of
+ng, stay as they were.
+
+4 Effect on the other rows
+--------------------------
+
+The table gives the figures of the other benches at the points where they
+sit closest to their limits, before (commit f3b6fad) and after (commit
+29d8b33) the change. They are signoff sim runs without mismatch, core
+extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, point
+     - Before
+     - After
+   * - wake, ss_cold, 125 C, 3.0 V (us)
+     - 17.76
+     - 18.66
+   * - wake, tt, 27 C, 3.3 V (us)
+     - 14.57
+     - 14.88
+   * - wake_peak, ff_hot, -40 C, 3.6 V (V)
+     - 1.0596
+     - 1.0633
+   * - ripple, ff_hot, -40 C, 3.6 V (mV)
+     - 0.54
+     - 0.73
+   * - ripple, ss_cold, 125 C, 3.0 V (mV)
+     - 1.04
+     - 0.96
+   * - psrr at 1 MHz, tt / ss_cold / ff_hot (dB)
+     - 26.85 / 28.05 / 24.82
+     - 26.65 / 27.85 / 24.72
+
+In the stab bench after the change, loop_pm is 50.1 to 73.3 deg (least at
+ff_hot, -40 C), zero_pm 88.8 to 93.8 deg and buffer_pm 55.9 to 76.5 deg.
+With the bias change alone, and four master units, the supply rejection
+at 1 MHz was 26.48 / 27.72 / 24.60 dB, so the larger nbias devices and
+not the master take the 0.1 to 0.2 dB. The cause is not yet traced.
