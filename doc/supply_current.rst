@@ -121,8 +121,8 @@ ng, stay as they were.
 --------------------------
 
 The table gives the figures of the other benches at the points where they
-sit closest to their limits, before (commit f3b6fad) and after (commit
-29d8b33) the change. They are signoff sim runs without mismatch, core
+sit closest to their limits, before (commits bec27ce and f3b6fad, which
+carry the same circuit) and after (commit 29d8b33) the change. They are signoff sim runs without mismatch, core
 extracted.
 
 .. list-table::
@@ -155,3 +155,39 @@ ff_hot, -40 C), zero_pm 88.8 to 93.8 deg and buffer_pm 55.9 to 76.5 deg.
 With the bias change alone, and four master units, the supply rejection
 at 1 MHz was 26.48 / 27.72 / 24.60 dB, so the larger nbias devices and
 not the master take the 0.1 to 0.2 dB. The cause is not yet traced.
+Before the change loop_pm was 52.7 to 71.5 deg, and with the bias change
+alone 53.7 to 75.6 deg, so the three-unit master costs about 3.7 deg at
+ff_hot, -40 C.
+
+5 Tran bench over mismatch
+--------------------------
+
+The tran bench over the same 16 seeds at tt, 3.3 V, 27 C (signoff sim,
+core extracted) gives the supply current that the project's iq_mismatch
+row judges. Its figures equal the supply_current bench's seed by seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before (commit bec27ce)
+     - After (commit 29d8b33)
+   * - supply current, mean (uA)
+     - 36.96
+     - 33.34
+   * - supply current, sigma (uA)
+     - 1.20
+     - 0.73
+   * - supply current, mean plus 3 sigma (uA)
+     - 40.57
+     - 35.51
+   * - VREF, mean minus and plus 3 sigma (V)
+     - 1.0413 to 1.0585
+     - 1.0380 to 1.0603
+   * - wake-up (us)
+     - 13.76 to 14.74
+     - 13.95 to 15.12
+
+The change adds and removes devices, so the seeds draw other devices than
+before, and the VREF band of 16 seeds moves with the draw, as it did when
+the supply guard gained a device.
