@@ -27,7 +27,7 @@ The block diagram shows the signal path and the control path.
 ::
 
    VDDA ─┬──────────────┬─────────┬─────────┬───────────┐
-     master (4 units)  leg A     leg B     leg out     bias leg ─► nbias
+     master (3 units)  leg A     leg B     leg out     bias leg ─► nbias
          │ pg           │         │         │
      hold: MN ◄─ ng    Q1       R1 + 8 Q8  R3 string ─► vbg ─► buffer ─► VREF
          ▲  C_hold      │         │

@@ -30,7 +30,7 @@ take the same names.
 ```
  VDDA ─┬───────────────┬──────────┬──────────┬──────────────┐
        │ core_mirror   │          │          │              │
-   master (4 units)  leg A      leg B      leg out        bias leg ─► nbias ─► ota, buffer
+   master (3 units)  leg A      leg B      leg out        bias leg ─► nbias ─► ota, buffer
        │ pg            │          │          │
    hold: MN ◄─ ng    pnp_array  pnp_array   res_array ─► tap vbg ─► buffer ─► VREF (2 pF)
        ▲   C_hold     (Q1)       (R1 + 8 Q8)
