@@ -12,10 +12,9 @@ T {First stage} 340 -200 0 0 0.45 0.45 {layer=4}
 T {Compensation} 600 -200 0 0 0.45 0.45 {layer=4}
 T {Second stage} 760 -200 0 0 0.45 0.45 {layer=4}
 T {Power-down} 1140 -200 0 0 0.45 0.45 {layer=4}
-T {MNB 4/16: the core's nbias
-diode repeated, so the buffer
-keeps the current of a 1/4 unit
-at a quarter of its spread
+T {MNB 1/4: one nbias unit;
+at 4/16 the start after a
+ramp at -40 C woke late
 MPB 2/4: PMOS unit,
 0.2 V overdrive} -40 600 0 0 0.22 0.22 {layer=8}
 T {0.5 uA} 130 80 0 0 0.25 0.25 {layer=7}
@@ -85,8 +84,8 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 100 140 0 0 {name=MNB
-W=4
-L=16
+W=1
+L=4
 body=vss
 nf=1
 mult=1

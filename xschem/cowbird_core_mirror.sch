@@ -24,11 +24,11 @@ T {2.2 uA} 680 -120 0 0 0.25 0.25 {layer=7}
 T {2.2 uA} 780 -120 0 0 0.25 0.25 {layer=7}
 T {MBP 1.5/20: a quarter
 of a leg, no matching
-MBN 4/16: nbias diode,
-the W/L of its 1/4 copies
-at 16x their area, since
-the amplifier and buffer
-currents follow its Vth} 880 230 0 0 0.22 0.22 {layer=8}
+MBN 1/4: nbias diode; 16x
+the area halves the current
+spread but slows nbias, and
+the start after a ramp at
+-40 C then wakes late} 880 230 0 0 0.22 0.22 {layer=8}
 T {0.5 uA} 940 -120 0 0 0.25 0.25 {layer=7}
 T {MPD 1/1: pg to VDDA
 MND 1/1: parks nbias} 1040 230 0 0 0.22 0.22 {layer=8}
@@ -252,8 +252,8 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 900 130 0 0 {name=MBN
-W=4
-L=16
+W=1
+L=4
 body=vss
 nf=1
 mult=1
