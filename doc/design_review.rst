@@ -644,3 +644,265 @@ about 2 nA.
      - none
 
 The control block and the buffer draw the other 0.16 uA.
+
+8 Review of the landed macro
+----------------------------
+
+The macro as built to the specification (core drawn and extracted, the
+other cells from their schematics) was reviewed by rerunning CI on a clean
+clone, by reading its netlists, layout scripts and waveforms, and by
+whole-macro runs at the worst points. The table gives each case with the
+fix in this revision, or the step of the architecture that takes it where
+that step is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R9
+     - The supply current has no room for mismatch: at tt, 3.3 V, 27 C the
+       16 seeds of CI give 34.6 to 38.7 uA, mean 37.0 and sigma 1.2 uA, so
+       mean plus 3 sigma is 40.6 uA against the 40 uA limit.
+     - medium
+     - The amplifier's and the buffer's currents, both copies of
+       the 1/4 nbias diode MBN, carried the spread and moved together.
+       The master now has three units with a 48 kOhm source resistor,
+       which saves 2 uA and keeps the loop's gain from ng. MBN and the
+       buffer's copy at 16 times the area gave 35.51 uA, but slowed the
+       start after a VDDA ramp (23.9 us and the tap at 1.63 V at
+       ss_cold, -40 C), so they stay at 1/4. Mean plus 3 sigma is
+       38.22 uA, 0.22 uA over the 38 uA target (record "Supply
+       current").
+     - ``make supply-current``, the current of each block over the 16
+       seeds (record "Supply current"); project row iq_mismatch.
+   * - R10
+     - The amplifier's folded-branch sinks are not in common centroid: 15
+       units a side over two rows put 7 of A and 8 of B in the upper row.
+       The auto-zero removes the offset, so no row moves, but an amplifier
+       of the ping-pong mode would carry it.
+     - low
+     - None yet. The layout script now says so; the redraw (16 units a
+       side, or four rows) comes with the ping-pong mode, the first step
+       that relies on the amplifier's own offset.
+     - The amplifier's own row and every locked row on the extraction; the
+       ping-pong step of the architecture (section 8.4).
+   * - R11
+     - The tran bench released PD 0.495 us before a rising clock edge, the
+       most favourable phase, which hid about 0.5 us of wake.
+     - low
+     - tran releases PD 10 ns after a rising edge. The core now leaves
+       power-down on the second edge after PD and the buffer on the first,
+       which takes a cycle back.
+     - Locked wake row at every tran point.
+   * - R12
+     - The tran deck ran ngspice on two threads (113 s of CPU for 60 s at
+       tt), and CI sat at its 30-minute aim.
+     - medium
+     - Every ngspice run on one thread. The whole-macro decks set xtrtol
+       to 2, because ngspice had cut trtol to 1 for the XSPICE devices,
+       and the make delay drops an input buffer that repeated the one the
+       flow puts at each sequencer output. The 120 us tran run at tt takes
+       43.2 s of CPU alone on one core, against 58.8 s (record "Run cost
+       of the whole-macro transient").
+     - CI prints its run time; the cost per run and every figure before
+       and after are in the run-cost record and section 6.
+   * - R13
+     - The ripple grows with temperature (1.68 mV at ff_hot, 1.59 to
+       1.76 mV over mismatch) as a sawtooth of about 42 mV per ms, which
+       fits about 24 pA of leakage into inn.
+     - medium
+     - Not in this revision. The leakage is to be traced and taken down at
+       its cause, with the output filter after it (architecture, section
+       8.3).
+     - tran ripple row at every point; over mismatch with the filter.
+   * - H1
+     - A VDDA sag to 2.0 V for 40 us keeps READY high for 6.6 to 19.9 us
+       with VREF out of its band, and VREF peaks at 1.22 to 1.37 V when
+       VDDA returns.
+     - high
+     - Not in this revision: the brown-out comparator against vbg, which
+       drops READY and leaves the core running (architecture, section
+       8.2). Listed in signoff/pending (review_8_ramps).
+     - Sag bench at every corner (section 8.2).
+   * - H2
+     - With the clock stopped at 125 C, VREF drifts about 44 mV per ms with
+       READY high and leaves its band after 1 ms at ff_hot.
+     - high
+     - Not in this revision: the clock-loss detector and a settling zero
+       before READY returns (architecture, section 8.2), and less leakage
+       on the held nodes (R13).
+     - Clock-stop bench at every corner (section 8.2).
+   * - H3
+     - VDDA stepped between 3.0 and 3.6 V in 1 us moves VREF by 10.5 to
+       13.4 mV with READY high, and VREF takes 81 us to return within
+       0.5 %.
+     - low
+     - Not in this revision: the buffer's supply rejection (architecture,
+       section 8.3).
+     - Step bench at every corner (section 8.3).
+   * - H4
+     - The real-number model matches VREF but not the wake (21.9 against
+       18.3 us at ss, 3.0 V, 125 C) or the ripple, which the records made
+       from the model carry.
+     - medium
+     - Not in this revision: the model's wake and ripple are compared with
+       the transistors' with the output filter (architecture, section
+       8.3).
+     - Model bench rows of the wake and ripple difference (section 8.3).
+
+9 Review of revision 4
+----------------------
+
+Section 8 of the architecture, which takes the macro past the
+specification, was reviewed before it was built by working cases through
+it by hand from the kit's model cards and the recorded figures of the
+macro. The table gives each case against the first draft and the fix now
+in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+   * - P1
+     - A brown-out comparator that forces power-down loses its reference:
+       power-down pulls vbg to 0 V, the comparator reads the supply as
+       good, and the macro cycles between power-down and wake about every
+       22 us at VDDA 2.80 V.
+     - high
+     - The brown-out drops READY and leaves the core, its loop and the
+       comparator running. READY returns after 10 us of good supply,
+       counted while alive is high.
+     - Sag bench and a 16-seed threshold bench at every corner (section
+       8.2, not built yet).
+   * - P2
+     - A filter capacitor charged from the tap's 480 kOhm in the wake adds
+       about 5 us, and a 2 kHz corner gives 14 dB at 10 kHz, not 24 dB.
+     - high
+     - The buffer follows the tap in the wake and the filter capacitor is
+       precharged from VREF through a bypass. R of 20 MOhm or less, C of
+       4 pF or more, 6 pA or less of leakage on the node at 125 C.
+     - tran prints the filter node against vbg at the opening; noise bench
+       with the filter (section 8.3, not built yet).
+   * - P3
+     - An opening of the filter "once vbg is in its band" could hold up to
+       31.5 mV of error and take 143 us to settle, and nothing in the
+       macro can tell when vbg is in its band.
+     - high
+     - A timed sequencer step after the loop has settled at the slowest
+       corner; 2 mV or less held at the opening.
+     - Project row of the error at the opening (section 8.3, not built
+       yet).
+   * - P4
+     - With the core released on the third edge, the wake budget reached
+       20.7 us at ss, 3.0 V, 125 C.
+     - high
+     - The core leaves power-down on the second edge; the four-cycle wake
+       zero stays. The budget is 16.7 us, the target 17 us.
+     - Built in this revision: tran releases PD just after an edge, and
+       the wake at every tran point is in the README, against 20 us and
+       the 17 us target.
+   * - P5
+     - The ping-pong rows and a longer run for the filter's decay would
+       take CI far past its time.
+     - medium
+     - Runs made cheaper first, CI aiming at 20 minutes and staying under
+       25; the ping-pong mode runs its crossings and mismatch outside CI.
+     - Built in this revision: CI prints its run time, and the cost per
+       run is recorded in section 6.
+
+10 Review of the release and start-up change
+--------------------------------------------
+
+The change of the release edges, with the driven power-down state and the
+start-up without overshoot as then proposed, was given with the
+specification and the plan to a reviewer who had no part in it, with the
+task of breaking it at the worst corner. The reviewer ran the tran and
+startup benches at the worst points, short PD pulses, and trickle cases
+with an ideal current source in scratch copies (core extracted). Each
+finding is kept with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - Q1
+     - Buffer and core released on one edge: the buffer's wake pulls vbg
+       to -0.46 to -0.74 V (-0.13 V before) and VREF dips deeper at every
+       point, -0.143 V at ff, 3.6 V, -40 C against -0.133 V.
+     - medium
+     - The buffer leaves power-down on the first edge after PD and the
+       core on the second (failure note "Buffer and core released on one
+       edge"). The start-up also holds vbg at VSS until the wake zero.
+     - tran at every point; the VREF dip stays listed as
+       vref_negative_wake.
+   * - Q2
+     - The 17 us target is missed at ss, 3.0 V, 125 C (17.76 us): the
+       start-up takes 5.2 us to alive against 4 budgeted, and the buffer
+       adds 0.7 us in series.
+     - medium
+     - The start-up clamps the gate line in the wake zero, so MN works on
+       a conducting mirror at once, and holds vbg at VSS until the wake
+       zero. With the three-unit master of R9 the wake at ss, 3.0 V,
+       125 C is 16.47 us (tran, core extracted, commit 1ecb443).
+     - Locked wake row at every tran point; the worst wake is in the
+       README against the target.
+   * - Q3
+     - Nothing can stop the injection in time: at ff, 3.6 V, -40 C alive
+       rises with vbg already at 1.067 V and ng 0.3 V above its settled
+       level, and an injector slow enough there takes about 40 us at ss,
+       3.0 V, 125 C.
+     - high
+     - Not solved. The start-up clamps the gate line and holds vbg until
+       the wake zero, which lowers the peak (1.351 to 1.291 V at ff,
+       3.6 V, -40 C). A slower injector, a resistor-set injector and a
+       wake zero that waits for alive each met the amplifier's own start
+       and woke two or three times (failure notes "Tap overshoot in the
+       start-up" and "Second wake after a VDDA ramp at -40 C"). A quick
+       precharge of ng to a replica level below its lowest settled value
+       is not built.
+     - Project row vbg_peak at every tran point, listed in
+       signoff/pending with its best figures.
+   * - Q4
+     - A trickle of a few nA into nbias cannot charge the amplifier's bias
+       nodes in the 5 to 15 us for which the guard holds after a ramp: at
+       ff_hot, -40 C alive still rises twice with 3 or 6 nA.
+     - high
+     - Not built (section 7). A state at the rails or a fast bias start
+       needs devices inside the drawn amplifier.
+     - Project rows startup_alive_rises and startup_wake at -40, 27 and
+       125 C at every corner, listed in signoff/pending.
+   * - Q5
+     - A trickle costs 17.6 to 21.8 times its own current in the amplifier
+       and the buffer, so the 0.5 uA target leaves about 7 nA, at which
+       the bias is far from its running level at ff, 125 C.
+     - low
+     - As Q4.
+     - pd at ff_hot (row ipd).
+   * - Q6
+     - The README and the datasheet still gave the old release edges.
+     - low
+     - Both now give the buffer on the first edge and the core on the
+       second. Earlier review entries (R2, W5) are kept as they were.
+     - None.
+
+The reviewer also found sound: PD released 10 ns after an edge is the
+slowest phase (core released 1.99 us after PD falls); a PD pulse shorter
+than a period keeps the core in power-down for at least 1.05 us, which
+discharges ng, and pulses in the amplify phase and in the wake zero each
+gave one alive rise, a 1.058 V peak and a 12.1 us wake at ff, 3.6 V,
+-40 C; the Icarus testbenches pass.
