@@ -51,9 +51,11 @@ where settle_b does not clear: set and clear
 together drew 40 uA in every amplify phase.
 MFP 0.42/4 is weaker than MFBP 0.42/1,
 so the latch powers up clear. No static current.} 1040 480 0 0 0.22 0.22 {layer=8}
-T {MVC 1/1: vbg at VSS in power-down
-and until the wake zero, so the buffer's
-release cannot pull vbg below VSS} 1300 400 0 0 0.22 0.22 {layer=8}
+T {MVC 1/1: vbg at VSS in power-down, so the
+buffer's release a cycle before the core's
+cannot pull vbg below VSS. Gated by pd alone:
+a hold through alive was a second operating
+point with wake low (alive and vbg at VSS)} 1300 400 0 0 0.22 0.22 {layer=8}
 T {MST 1.3/4: 3.2 uA tail at every corner,
 5 um2 of gate on pg (720 um2 stepped
 pg by 24 mV at the end of the wake)
@@ -664,7 +666,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 1280 310 0 1 {name=l51 sig_type=std_logic lab=vbg}
-C {lab_pin.sym} 1240 340 0 0 {name=l52 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1240 340 0 0 {name=l52 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1280 370 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1500 0 0 0 {name=MSE
 W=2
@@ -901,12 +903,7 @@ C {lab_pin.sym} 1560 1150 0 1 {name=lw_tail_off sig_type=std_logic lab=tail_off}
 C {lab_pin.sym} 1560 1210 0 1 {name=lv_tail_off sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1170 50 0 1 {name=l200 sig_type=std_logic lab=fired_b}
 C {lab_pin.sym} 1470 250 0 1 {name=l201 sig_type=std_logic lab=settle_mirror}
-T {Hold of vbg} 2100 -200 0 0 0.45 0.45 {layer=4}
 T {Gate line clamp} 2400 -200 0 0 0.45 0.45 {layer=4}
-T {MHP0, MHP1, MHN0, MHN1 0.42/0.5:
-NOR of wake and alive, high in power-down
-and through the cycle before the wake zero.
-No static current.} 2100 420 0 0 0.22 0.22 {layer=8}
 T {MCD1, MCD2 10/2: two diodes below VDDA,
 MCS0, MCS1 0.42/20: their sink, only in the wake zero
 MPC 4/1, body on its source: follower that pulls pg
@@ -915,70 +912,6 @@ the wake zero, so MN does not have to slew the 5 pF gate
 line while ng climbs. Once the core runs pg sits below
 the clamp and MPC is off.
 MCW 1/0.5: off outside the wake zero} 2400 420 0 0 0.22 0.22 {layer=8}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 2140 0 0 0 {name=MHP0
-W=0.42
-L=0.5
-body=vdda
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 0 0 0 {name=lmhp00 sig_type=std_logic lab=wake}
-C {lab_pin.sym} 2160 -30 0 1 {name=lmhp01 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2160 30 0 1 {name=lmhp02 sig_type=std_logic lab=hold_1}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 2140 100 0 0 {name=MHP1
-W=0.42
-L=0.5
-body=vdda
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 100 0 0 {name=lmhp10 sig_type=std_logic lab=alive}
-C {lab_pin.sym} 2160 70 0 1 {name=lmhp11 sig_type=std_logic lab=hold_1}
-C {lab_pin.sym} 2160 130 0 1 {name=lmhp12 sig_type=std_logic lab=hold}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 2140 200 0 0 {name=MHN0
-W=0.42
-L=0.5
-body=vss
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 200 0 0 {name=lmhn00 sig_type=std_logic lab=wake}
-C {lab_pin.sym} 2160 170 0 1 {name=lmhn01 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 2160 230 0 1 {name=lmhn02 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 2260 200 0 0 {name=MHN1
-W=0.42
-L=0.5
-body=vss
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2240 200 0 0 {name=lmhn10 sig_type=std_logic lab=alive}
-C {lab_pin.sym} 2280 170 0 1 {name=lmhn11 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 2280 230 0 1 {name=lmhn12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 2440 0 0 0 {name=MCD1
 W=10
 L=2
@@ -1075,11 +1008,6 @@ spiceprefix=X
 C {lab_pin.sym} 2580 100 0 0 {name=lmcw0 sig_type=std_logic lab=wake}
 C {lab_pin.sym} 2620 70 0 1 {name=lmcw1 sig_type=std_logic lab=clamp_drain}
 C {lab_pin.sym} 2620 130 0 1 {name=lmcw2 sig_type=std_logic lab=vss}
-C {capa.sym} 1700 1180 0 0 {name=CW_hold
-m=1
-value=3f}
-C {lab_pin.sym} 1700 1150 0 1 {name=lw_hold sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1700 1210 0 1 {name=lv_hold sig_type=std_logic lab=vss}
 C {capa.sym} 1840 1180 0 0 {name=CW_pg_clamp
 m=1
 value=3f}

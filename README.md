@@ -179,8 +179,11 @@ buffer on the first clock edge and the core on the second. The buffer
 takes its bias from the core, so it settles only once the core runs, and
 VREF dips 0.09 to 0.13 V below ground for 0.7 to 2.7 us on the way (tran,
 every point, CI run at commit 759e8cf; listed in signoff/pending).
-The core then zeroes while the start-up injects into ng, until alive has
-been high for four synchronised cycles. Through this wake zero a settling
+The start-up holds vbg at VSS until the wake zero, so the buffer's release
+cannot pull the tap below ground, and through the wake zero it clamps the
+mirror's gate line about a threshold below VDDA, so the master sink works
+on a conducting mirror at once. The core then zeroes while the start-up
+injects into ng, until alive has been high for four synchronised cycles. Through this wake zero a settling
 transconductor in the start-up drives ng from A - B, so the offset is
 stored with the core within about 8 % of its current. Once alive has risen
 in a wake, only a quarter-strength injector is left, so a dip of alive
@@ -195,11 +198,11 @@ While VDDA is below its good level (2.32 to 2.85 V at ss_cold, 1.78 to
 macro into power-down through the level shifters' set and clear inputs, so
 no two switches can close together; when both supplies are good the macro
 wakes as from PD. The datasheet's supply-order section gives the
-thresholds and the order to bring the supplies up. After a VDDA ramp at
--40 C the error amplifier's bias nodes start near off, alive falls once in
-the wake zero and the wake runs twice: VREF is in its band up to 22.5 us
-after the guard lets go (ss_cold), and READY still follows it. This stays
-open in signoff/pending.
+thresholds and the order to bring the supplies up. The tap overshoots while the
+start-up lifts the core (up to about 1.34 V at ff, 3.6 V, -40 C), and after
+a VDDA ramp at -40 C the error amplifier's bias nodes start near off, so
+alive falls in the wake zero and the wake runs two or three times. READY
+still follows VREF, and both stay open in signoff/pending.
 
 The switches that change over on one clock edge (S2 and S3) break before
 they make: the control block delays each closing edge by two delay gates,
