@@ -27,110 +27,109 @@ Sigma is taken over the 16 samples (n - 1).
 2 Current by block
 ------------------
 
-The table gives each block's current over the 16 seeds, before and after
-the change of section 3. Both runs simulate the core's four drawn cells
-from their extraction and the other cells from their schematics. The
-first ran at commit bec27ce, the second at commit 29d8b33.
+The table gives each block's current over the 16 seeds for three circuits:
+the first circuit (commit bec27ce), the nbias diode and the buffer's copy
+at 16 times their area with a three-unit master (commit 29d8b33), and the
+circuit kept, the three-unit master alone (commit 1ecb443). Each runs the
+core's four drawn cells from their extraction and the other cells from
+their schematics. Each cell gives the mean and the sigma in uA.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
-     - Mean before (uA)
-     - Sigma before (uA)
-     - Mean after (uA)
-     - Sigma after (uA)
+     - First circuit
+     - Larger nbias devices
+     - Kept
    * - core master leg
-     - 8.067
-     - 0.025
-     - 6.049
-     - 0.021
+     - 8.067, 0.025
+     - 6.049, 0.021
+     - 6.044, 0.022
    * - core leg A
-     - 2.027
-     - 0.008
-     - 2.027
-     - 0.009
+     - 2.027, 0.008
+     - 2.027, 0.009
+     - 2.026, 0.009
    * - core leg B
-     - 2.027
-     - 0.004
-     - 2.026
-     - 0.004
+     - 2.027, 0.004
+     - 2.026, 0.004
+     - 2.026, 0.003
    * - core output leg
-     - 2.022
-     - 0.006
-     - 2.021
-     - 0.007
+     - 2.022, 0.006
+     - 2.021, 0.007
+     - 2.023, 0.007
    * - bias leg
-     - 0.556
-     - 0.004
-     - 0.556
-     - 0.004
+     - 0.556, 0.004
+     - 0.556, 0.004
+     - 0.556, 0.004
    * - error amplifier
-     - 10.277
-     - 0.731
-     - 8.811
-     - 0.571
+     - 10.277, 0.731
+     - 8.811, 0.571
+     - 10.615, 0.715
    * - buffer
-     - 11.490
-     - 0.690
-     - 11.349
-     - 0.353
+     - 11.490, 0.690
+     - 11.349, 0.353
+     - 11.513, 0.389
    * - start-up
-     - 0.376
-     - 0.002
-     - 0.376
-     - 0.002
+     - 0.376, 0.002
+     - 0.376, 0.002
+     - 0.375, 0.002
    * - supply guard and shifters
-     - 0.121
-     - 0.001
-     - 0.121
-     - 0.001
+     - 0.121, 0.001
+     - 0.121, 0.001
+     - 0.121, 0.001
    * - total
-     - 36.963
-     - 1.201
-     - 33.336
-     - 0.725
+     - 36.963, 1.201
+     - 33.336, 0.725
+     - 35.299, 0.972
    * - total, mean plus 3 sigma
      - 40.57
-     -
      - 35.51
-     -
+     - 38.22
 
 The mirror legs spread by 1 % or less of their current. Nearly all of the
-spread lies in the error amplifier and the buffer, and before the change
+spread lies in the error amplifier and the buffer. In the first circuit
 their currents were correlated (0.41 over the 16 seeds), because both copy
 the threshold of the small diode MBN (1/4, 4 um2). The rest of each
 block's spread comes from its own 1/4 copy of MBN and its PMOS mirrors.
+The seeds draw in device order, so a circuit with other devices draws
+other values, and the sigma of one block moves between the first circuit
+and the kept one although its devices did not change.
 
 3 Design
 --------
 
-MBN and the buffer's copy MNB are now 4/16, the same W/L at 16 times the
-area, which takes their share of the spread down by a factor of 4. The
-error amplifier's copy MNB1 (1/4) is inside the drawn cell and is left as
-it is, so the amplifier now carries the largest spread. Since MNB1 is
-shorter than the new diode, the amplifier draws 14 % less than before at
-tt, while the buffer, whose copy matches the diode, keeps its current.
-
 The master leg has three mirror units in place of four, which saves 2 uA.
 MN's source resistor grows from three to four 1.41/50 segments (about
 48 kOhm), so the loop's gain from ng to the leg current, and the level of
-ng, stay as they were.
+ng, stay as they were. Mean plus 3 sigma is 38.22 uA over the 16 seeds,
+within the 40 uA row and 0.22 uA over the 38 uA target of the plan.
+
+MBN and the buffer's copy MNB at 4/16, the same W/L at 16 times the
+area, took their share of the spread down by a factor of 4 and gave
+35.51 uA. They were not kept, because the start after a VDDA ramp then
+went wrong: on the startup bench at ss_cold, -40 C the wake from the
+guard took 23.9 us, the tap peaked at 1.63 V and VREF at 1.25 V, against
+15.4 us, 1.15 V and 1.053 V with the diode at 1/4 (``signoff sim``, core
+extracted). MBN alone at 4/16 gave 24.0 us and MNB alone 20.2 us. The
+larger gates slow nbias, and with it the error amplifier's own start in
+the wake zero (failure note "Second wake after a VDDA ramp at -40 C").
 
 4 Effect on the other rows
 --------------------------
 
 The table gives the figures of the other benches at the points where they
-sit closest to their limits, before (commits bec27ce and f3b6fad, which
-carry the same circuit) and after (commit 29d8b33) the change. They are signoff sim runs without mismatch, core
-extracted.
+sit closest to their limits, for the first circuit (commits bec27ce and
+f3b6fad, which carry the same circuit) and for the larger nbias devices
+with the three-unit master (commit 29d8b33), which was not kept. They are
+signoff sim runs without mismatch, core extracted. The kept circuit's
+figures at every point are those of the CI run that the README names.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure, point
-     - Before
-     - After
+     - First circuit
+     - Larger nbias devices
    * - wake, ss_cold, 125 C, 3.0 V (us)
      - 17.76
      - 18.66
@@ -170,23 +169,29 @@ row judges. Its figures equal the supply_current bench's seed by seed.
    :header-rows: 1
 
    * - Figure
-     - Before (commit bec27ce)
-     - After (commit 29d8b33)
+     - First circuit (commit bec27ce)
+     - Larger nbias devices (commit 29d8b33)
+     - Kept (commit 1ecb443)
    * - supply current, mean (uA)
      - 36.96
      - 33.34
+     - 35.30
    * - supply current, sigma (uA)
      - 1.20
      - 0.73
+     - 0.97
    * - supply current, mean plus 3 sigma (uA)
      - 40.57
      - 35.51
+     - 38.22
    * - VREF, mean minus and plus 3 sigma (V)
      - 1.0413 to 1.0585
      - 1.0380 to 1.0603
+     - 1.0393 to 1.0603
    * - wake-up (us)
      - 13.76 to 14.74
      - 13.95 to 15.12
+     - 14.71 to 15.07
 
 The change adds and removes devices, so the seeds draw other devices than
 before, and the VREF band of 16 seeds moves with the draw, as it did when
