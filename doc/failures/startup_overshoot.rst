@@ -123,3 +123,105 @@ needs the amplifier settled before the core conducts, without waking the
 buffer early: a bias line of its own for the amplifier, or a wake zero that
 closes S2 only once the amplifier's bias is up. Both change a drawn cell,
 the mirror cell or the sequencer.
+
+Replica precharge, tried and backed out
+---------------------------------------
+
+The full injector and its latch were replaced by a precharge of ng in the
+cycle between the core's release and the wake zero (hold high, pd low).
+A replica of the master sink, an nfet_05v0_nvt 5/4 (half of MN) over eight
+1.41/50 res_high_po in series (twice Rs), takes its current from VDDA
+through a 0.35/1200 res_high_po, so its gate (rep) tracks the resistor
+corner. A five-transistor follower (PMOS pair 4/2 with its body on the
+tail, tail of 5 to 12 uA through a 0.35/150 res_high_po) drives ng to rep
+on C_hold, and the gate-line clamp runs in the same cycle. Everything is
+off outside that cycle. The weak injector stayed. In a second step the
+settling transconductor was made to sink at most a quarter of its tail
+(MSB 10/4 against MSA 50/4 nf=5, MSO 2/4 against MSM 8/4), because at full
+sink the amplifier's kicks through C_os still pulled ng down until alive
+fell on the startup bench.
+
+The table gives the figures at the four tran points and the startup bench
+at -40 C (``signoff sim``, core extracted, the other cells from their
+schematics): the start-up of commit 1ecb443, the precharge with the
+transconductor unchanged, and the precharge with the quarter sink (both
+built on commit 1ecb443 and backed out). Each entry is the tap's peak in V, the
+rises of alive and the wake in us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - 1ecb443
+     - Precharge
+     - Precharge, quarter sink
+   * - tran, ff, 3.6 V, -40 C
+     - 1.340, 1, 13.02
+     - 1.073, 1, 12.02
+     - 1.146, 1, 11.92
+   * - tran, tt, 3.3 V, 27 C
+     - 1.158, 1, 14.91
+     - 1.065, 1, 13.93
+     - 1.067, 1, 12.85
+   * - tran, ss, 3.0 V, 125 C
+     - 1.050, 1, 16.47
+     - 1.050, 1, 14.55
+     - 1.049, 1, 14.67
+   * - tran, ss, 3.0 V, -40 C
+     -
+     - 1.059, 1, 14.48
+     - 1.114, 1, 13.76
+   * - startup, ss_cold, -40 C
+     - 1.148, 2, 15.42
+     - 1.059, 3, 21.21
+     - 1.075, 1, 13.56
+   * - startup, tt, -40 C
+     -
+     - 1.064, 3, 19.43
+     - 1.106, 1, 12.25
+   * - startup, ff_hot, -40 C
+     -
+     - 1.072, 2, 18.76
+     - 1.161, 1, 11.76
+
+With the quarter sink all 18 tran points woke in 11.90 to 14.67 us, the
+power-down current at ff, 3.6 V, 125 C was 0.380 uA and the supply current
+at tt 35.02 uA. The tap still peaked at 1.049 to 1.182 V, highest at 3.6 V
+and -40 C (1.182 V at tt), VREF peaked at 1.087 V at tt, 3.6 V, -40 C and
+1.082 V at ss, 3.6 V, -40 C, over the 1.0815 V of the wake_peak row, and
+alive rose twice at ff, 3.0 V, -40 C. The change was backed out.
+
+Two findings from these runs limit any start-up of this kind:
+
+- The buffer's input pulls the tap up by 0.13 to 0.15 V while VREF slews
+  up into 2 pF, about 2 us after the wake zero starts. With the buffer's
+  input fed from a copy of vbg (scratch run of the tran netlist at ff,
+  3.6 V, -40 C, quarter sink) the tap peaked at 1.013 V against 1.146 V.
+  The tap's peak is therefore the core's level in the wake zero plus this
+  pull. The start-up of commit 1ecb443 and the full-sink precharge kept
+  VREF low only because the amplifier's kicks had pulled the core to about
+  88 % of its current while VREF slewed.
+- At -40 C alive rises only above about 78 % of the core's current
+  (vbg above A + 25 mV, with A near 0.8 V), so the wake-zero level cannot
+  be set far enough below 100 % to absorb the buffer's pull. With MSB at
+  8/4 the tap peaked at 1.075 to 1.138 V at the four 3.0 and 3.6 V points
+  at -40 C with VREF at or below 1.065 V, but alive rose twice at ff,
+  3.0 V, -40 C; at 7/4 it rose three times there (scratch runs of the tran
+  netlists). The replica's VDDA term adds to this: at 3.0 V, -40 C the
+  precharge left ng at 0.517 V against 0.651 V settled (ff), below
+  alive's level.
+
+Two further scratch variants, with MSB at 8/4, did not settle it: an RC of
+1 MOhm and 0.5 pF on the comparator's A input (tap 1.077 V at ff, 3.6 V,
+-40 C, but alive twice on the startup bench at ff_hot), and one vbg device
+of the comparator switched out while alive is high (tap 1.079 V and alive
+once on the tran and startup benches at ff and ss, -40 C). The second
+lowers alive's threshold to about A itself, which leaves a dead core with
+alive high to the comparator's offset, so it was not pursued.
+
+A start-up without overshoot therefore needs the buffer's pull on the tap
+removed (its input stage, or a slower VREF slew in the wake) or alive's
+threshold at -40 C moved well below the wake-zero level. The precharge
+itself works: at the end of its cycle ng sat 0.06 to 0.18 V below its
+settled level at all 18 tran points (quarter-sink runs), and the tap's
+later peaks come from the wake zero.
