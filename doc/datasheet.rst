@@ -143,7 +143,7 @@ mismatch`` (200 fixed seeds at tt, commit 0bc55c9).
 
 .. figure:: plots/wake.png
 
-   Wake-up into 2 pF at the three corners, PD released at 2 us (tran
+   Wake-up into 2 pF at the three corners, PD released at 1.51 us, just after a clock edge (tran
    bench, core extracted). The band of VREF is shaded.
 
 .. figure:: plots/az_period.png
@@ -197,16 +197,17 @@ runs on the rising edges of CLK as the table gives.
      - 32 cycles
      - 27 amplify, 1 gap with S3 held, 3 zero, 1 gap with S2 held
 
-The wake-up takes 13 to 19 us to VREF within 0.5 % of its final value, and
+The wake-up takes 13.0 to 16.5 us from PD release to VREF within 0.5 % of
+its final value with PD released just after a clock edge, the slowest
+phase (tran, every point, CI run at commit fad01a6), and
 READY never rises before VREF is in that band. If alive falls while the
 macro runs, READY drops and the wake-up starts again. The switches that
 change over on one clock edge break before they make: each closing edge is
 delayed by two delay gates in the control block, which leaves 2.7 ns or
 more at 1.0 V of gate.
 
-Note that VREF dips to -0.09 to -0.13 V, below -50 mV for 0.7 to 2.7 us,
-just after the buffer is released (Figure 3; tran, every point, CI run at
-commit 759e8cf), because the buffer's input pair is fully inverted in
+Note that VREF dips to -0.09 to -0.13 V just after the buffer is released
+(Figure 3; tran, every point, CI run at commit fad01a6), because the buffer's input pair is fully inverted in
 power-down. A DAC input that cannot take this must be held off until
 READY.
 
@@ -252,13 +253,12 @@ The thresholds follow the guard bench (schematic, each corner).
      - 1.13
      - 0.86
 
-The first wake after a VDDA ramp is slower at -40 C: the error
-amplifier's bias nodes come out of the ramp near off, alive falls once
-during the wake zero and the wake runs twice. VREF is then in its band
-18.7 to 22.5 us after the guard lets go (ff_hot to ss_cold), against 13.6 to
-18.4 us at 27 and 125 C, and READY still follows it (startup bench, core
-extracted, CI run at commit 15b1eaa). This is an open item of the design
-(doc/failures/second_wake.rst).
+After a VDDA ramp at -40 C the error amplifier's bias nodes come out of
+the ramp near off, alive falls during the wake zero and the wake runs two
+or three times. VREF is still in its band 12.7 to 18.4 us after the guard
+lets go at every corner and temperature, and READY follows it (startup
+bench, core extracted, CI run at commit fad01a6). The repeated wake is an
+open item of the design.
 
 Because the VDDA thresholds are made of device thresholds, they fall with
 temperature. A VDDA sag to about 1.8 V at ff and 125 C is therefore not

@@ -676,8 +676,8 @@ that step is not built yet.
        buffer's copy at 16 times the area gave 35.51 uA, but slowed the
        start after a VDDA ramp (23.9 us and the tap at 1.63 V at
        ss_cold, -40 C), so they stay at 1/4. Mean plus 3 sigma is
-       38.22 uA, 0.22 uA over the 38 uA target (record "Supply
-       current").
+       38.07 uA in the CI run at commit fad01a6, 0.07 uA over the
+       38 uA target (record "Supply current").
      - ``make supply-current``, the current of each block over the 16
        seeds (record "Supply current"); project row iq_mismatch.
    * - R10

@@ -114,6 +114,15 @@ extracted). MBN alone at 4/16 gave 24.0 us and MNB alone 20.2 us. The
 larger gates slow nbias, and with it the error amplifier's own start in
 the wake zero (failure note "Second wake after a VDDA ramp at -40 C").
 
+A bias leg 3 % weaker (MBP 1.45/20) would have taken about 0.7 uA off the
+amplifier and the buffer. It moved the wake from the guard at ss_cold,
+-40 C from 15.4 to 19.5 us on the startup bench, within 0.5 us of the
+20 us row, so it was not kept either. While the wake runs twice after a
+ramp at -40 C its length swings with small bias changes, and the current
+target waits for that fix. The CI run at commit fad01a6, whose draws
+differ from those above because the start-up lost four devices, gives
+38.07 uA.
+
 4 Effect on the other rows
 --------------------------
 

@@ -45,7 +45,7 @@ def wake_plot(run):
         upper.plot(time, wave["vref"], lw=0.8, label=corner)
         lower.plot(time, wave["ready"], lw=0.8, label=corner)
     upper.axhspan(*BAND, color="0.9")
-    upper.set(ylabel="VREF (V)", xlim=(0, 30), ylim=(-0.15, 1.2), title="PD released at 2 us, 2 pF load (tran bench)")
+    upper.set(ylabel="VREF (V)", xlim=(0, 30), ylim=(-0.15, 1.2), title="PD released at 1.51 us, 2 pF load (tran bench)")
     lower.set(xlabel="time (us)", ylabel="READY (V)")
     upper.legend(fontsize=7)
     save(figure, "wake.png")

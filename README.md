@@ -60,7 +60,7 @@ The table gives each row of the specification at the three corners: tt
 3.6 V, 125 C, low R and C). Rows marked with points hold at -40, 27 and
 125 C, and the transient ones at 3.0 and 3.6 V too, at every corner; the
 table gives the range over those points. Every figure comes from CI's run
-of `signoff run signoff/bandgap.toml` at commit 759e8cf, with the core's
+of `signoff run signoff/bandgap.toml` at commit fad01a6, with the core's
 four drawn cells extracted (C only) and the other cells from their
 schematics, and names its bench. The model row compares the real-number
 model with the transistors over the same auto-zero period; the sequencer
@@ -73,59 +73,77 @@ at a corner where the row does not apply.
 | function_typ, VREF at tt | 1.0185 to 1.0815 V | 1.0493 | | | tran |
 | function, VREF | 1.0185 to 1.0815 V | 1.0493 | 1.0458 | 1.0466 | tran |
 | vref, at the points | 1.0185 to 1.0815 V | 1.0448 to 1.0493 | 1.0458 to 1.0502 | 1.0440 to 1.0485 | tran |
-| vref_mismatch, 3 sigma of 16 seeds | 1.0185 to 1.0815 V | 1.0413 to 1.0585 | 1.0370 to 1.0562 | 1.0385 to 1.0557 | tran |
-| tc, box method | 80 ppm/C | 27.0 | 26.7 | 27.7 | tc |
-| line, 3.0 to 3.6 V | 3 mV | 0.015 | 0.008 | 0.020 | line |
-| iq | 40 uA | 37.04 | (34.05) | (40.18) | tran |
-| ipd | 1 uA | (0.102) | (0.057) | 0.388 | pd |
-| wake, at the points | 20 us | 13.7 to 16.3 | 14.3 to 18.3 | 13.4 to 14.9 | tran |
-| ripple, at the points | 2 mV | 0.24 to 1.27 | 0.25 to 1.05 | 0.27 to 1.68 | tran |
-| az_offset, 16 seeds | 0.3 mV | 0.058 to 0.065 | 0.050 to 0.057 | 0.023 to 0.031 | tran |
-| ota_gain, at the points | 66 dB | 103.9 to 110.7 | 106.1 to 110.6 | 100.6 to 110.5 | ota |
-| loop_pm, at the points | 45 deg | 57.3 to 68.5 | 61.3 to 71.5 | 52.7 to 64.7 | stab |
+| vref_mismatch, 3 sigma of 16 seeds | 1.0185 to 1.0815 V | 1.0372 to 1.0619 | 1.0324 to 1.0607 | 1.0339 to 1.0587 | tran |
+| tc, box method | 80 ppm/C | 27.1 | 26.7 | 27.7 | tc |
+| line, 3.0 to 3.6 V | 3 mV | 0.015 | 0.013 | 0.019 | line |
+| iq | 40 uA | 35.02 | (32.22) | (37.97) | tran |
+| ipd | 1 uA | (0.102) | (0.057) | 0.378 | pd |
+| wake, at the points | 20 us | 13.4 to 14.9 | 14.3 to 16.5 | 13.0 to 15.1 | tran |
+| ripple, at the points | 2 mV | 0.38 to 1.18 | 0.38 to 1.00 | 0.30 to 1.51 | tran |
+| az_offset, 16 seeds | 0.3 mV | 0.058 to 0.064 | 0.050 to 0.055 | 0.021 to 0.028 | tran |
+| ota_gain, at the points | 66 dB | 103.7 to 110.7 | 106.0 to 110.6 | 100.4 to 110.4 | ota |
+| loop_pm, at the points | 45 deg | 53.9 to 65.4 | 58.1 to 68.9 | 49.0 to 61.2 | stab |
 | zero_pm, at the points | 45 deg | 91.4 to 93.2 | 93.5 to 95.6 | 89.0 to 91.3 | stab |
-| buffer_pm, at the points | 45 deg | 66.1 to 67.4 | 72.5 to 75.4 | 55.8 to 59.5 | stab |
+| buffer_pm, at the points | 45 deg | 66.1 to 67.4 | 72.5 to 75.4 | 55.9 to 59.5 | stab |
 | startup, VREF after a VDDA ramp, at the points | 1.0185 to 1.0815 V | 1.0448 to 1.0493 | 1.0458 to 1.0502 | 1.0440 to 1.0485 | startup |
-| psrr at 1 MHz (stretch) | 30 dB | 26.8 | 28.0 | 24.8 | psrr |
-| noise at 10 kHz, estimate (stretch) | 1 uV/rtHz | 2.05 | 1.75 | 2.46 | noise |
-| model, VREF of the model against the transistors | 2 mV | 0.067 | 0.063 | 0.032 | model |
+| psrr at 1 MHz (stretch) | 30 dB | 27.0 | 28.2 | 25.0 | psrr |
+| noise at 10 kHz, estimate (stretch) | 1 uV/rtHz | 2.05 | 1.75 | 2.47 | noise |
+| model, VREF of the model against the transistors | 2 mV | 0.076 | 0.067 | 0.029 | model |
 | seq_bench, failed checks of the bench around the model | 0 | 0 | | | seq (Icarus) |
 | seq_reset, unknown outputs | 0 | 0 | | | seq (Icarus) |
 | flow_route, routing violations | 0 | 0 | | | flow |
 | flow_setup, worst setup slack | at least 0 ns | 4.28 | | | flow |
-| flow_hold, worst hold slack | at least 0 ns | 0.113 | | | flow |
+| flow_hold, worst hold slack | at least 0 ns | 0.110 | | | flow |
 
-The project adds rows of its own, all met. The table gives them in the
-same way; the ramp rows run at ss_cold and ff_hot, as the design review
-ran them.
+The project adds rows of its own. All are met but two, vbg_peak and
+startup_alive_rises, which stand in signoff/pending. The table gives them
+in the same way; the ramp rows run at ss_cold and ff_hot, as the design
+review ran them.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |-----|-------|----|---------|--------|-------|
+| iq_mismatch, supply current, mean plus 3 sigma of 16 seeds | 40 uA | 38.07 | | | tran |
 | vref_pd, VREF 50 us after PD rises | 5 mV | 0.000003 | 0.000003 | 0.00001 | pd |
 | phase_interface, sequencer testbench failures | 0 | 0 | | | seq |
-| wake_peak, highest VREF after PD release, at the points | 1.0815 V | 1.0478 to 1.0550 | 1.0486 to 1.0516 | 1.0517 to 1.0613 | tran |
+| wake_peak, highest VREF after PD release, at the points | 1.0815 V | 1.0506 to 1.0587 | 1.0486 to 1.0543 | 1.0567 to 1.0663 | tran |
+| vbg_peak, highest tap voltage after PD release, at the points (not met) | 1.0815 V | 1.068 to 1.271 | 1.050 to 1.235 | 1.121 to 1.345 | tran |
 | ready_lead, READY before VREF is in its band, at the points | 0 us | 0 | 0 | 0 | tran |
 | startup_ready_lead, the same after a VDDA ramp | 0 us | 0 | 0 | 0 | startup |
-| gap_s2_s3, S2 open to S3 closed, at the points | at least 1 ns | 2.97 to 5.47 | 3.07 to 6.02 | 2.81 to 4.94 | tran |
-| gap_s3_s2, S3 open to S2 closed, at the points | at least 1 ns | 2.97 to 5.47 | 3.07 to 6.02 | 2.81 to 4.94 | tran |
-| gap mismatch rows, 16 seeds | at least 1 ns | 3.87 to 4.01 | 3.95 to 4.18 | 3.91 to 4.03 | tran |
+| startup_alive_rises, rises of alive after a VDDA ramp, at the points (not met) | exactly 1 | 1 to 3 | 1 to 2 | 1 to 2 | startup |
+| startup_wake, guard release to VREF within 0.5 %, at the points | 20 us | 14.1 to 18.4 | 14.9 to 16.0 | 12.7 to 17.8 | startup |
+| gap_s2_s3, S2 open to S3 closed, at the points | at least 1 ns | 2.98 to 5.47 | 3.13 to 6.05 | 2.82 to 4.95 | tran |
+| gap_s3_s2, S3 open to S2 closed, at the points | at least 1 ns | 2.98 to 5.47 | 3.13 to 6.04 | 2.82 to 4.95 | tran |
+| gap mismatch rows, 16 seeds | at least 1 ns | 3.90 to 4.01 | 4.05 to 4.23 | 3.93 to 4.02 | tran |
 | guard_idd, supply guard with its shifters, at the points | 0.2 uA | 0.055 to 0.128 | 0.045 to 0.108 | 0.067 to 0.155 | guard |
 | guard_vdda_release, on a 1 ms ramp, at the points | 2.95 V | 2.13 to 2.79 | 2.19 to 2.85 | 2.06 to 2.72 | guard |
 | guard_vddl_release, on a 0.8 ms ramp, at the points | 1.5 V | 1.03 to 1.24 | 1.02 to 1.24 | 1.03 to 1.25 | guard |
-| ipd_vddl_missing, VDDA current with VDDL at 0 | 1 uA | 0.086 | 0.040 | 0.369 | pd |
-| VDDL missing for 100 us: VDDA current, VREF, READY, switch gates | 1 uA, 5 mV, 0.2 V, 0.5 V | 0.087 uA, 0.000003 mV, 0 V, 0 V | 0.040 uA, 0.000002 mV, 0 V, 0 V | 0.372 uA, 0.00001 mV, 0 V, 0 V | supply_late |
-| VDDL missing for 100 us: overlap, READY lead, VREF peak after | 0 ns, 0 us, 1.0815 V | 0, 0, 1.0563 V | 0, 0, 1.0483 V | 0, 0, 1.0524 V | supply_late |
-| VDDL dips to 0 for 10 us: VDDA current, VREF, READY, switch gates | 1 uA, 5 mV, 0.2 V, 0.5 V | 0.237 uA, 0.006 mV, 0 V, 0 V | 0.200 uA, 0.050 mV, 0 V, 0 V | 0.412 uA, 0.0009 mV, 0 V, 0 V | supply_dip |
-| VDDL dips to 0 for 10 us: overlap, READY lead, VREF peak after | 0 ns, 0 us, 1.0815 V | 0, 0, 1.0547 V | 0, 0, 1.0493 V | 0, 0, 1.0520 V | supply_dip |
+| ipd_vddl_missing, VDDA current with VDDL at 0 | 1 uA | 0.086 | 0.040 | 0.359 | pd |
+| VDDL missing for 100 us: VDDA current, VREF, READY, switch gates | 1 uA, 5 mV, 0.2 V, 0.5 V | 0.087 uA, 0.000003 mV, 0 V, 0 V | 0.040 uA, 0.000002 mV, 0 V, 0 V | 0.364 uA, 0.00001 mV, 0 V, 0 V | supply_late |
+| VDDL missing for 100 us: overlap, READY lead, VREF peak after | 0 ns, 0 us, 1.0815 V | 0, 0, 1.0605 V | 0, 0, 1.0530 V | 0, 0, 1.0577 V | supply_late |
+| VDDL dips to 0 for 10 us: VDDA current, VREF, READY, switch gates | 1 uA, 5 mV, 0.2 V, 0.5 V | 0.237 uA, 0.006 mV, 0 V, 0 V | 0.200 uA, 0.050 mV, 0 V, 0 V | 0.403 uA, 0.0009 mV, 0 V, 0 V | supply_dip |
+| VDDL dips to 0 for 10 us: overlap, READY lead, VREF peak after | 0 ns, 0 us, 1.0815 V | 0, 0, 1.0585 V | 0, 0, 1.0517 V | 0, 0, 1.0571 V | supply_dip |
 | VDDA ramps of 1 us and 100 us: READY lead, alive early, overlap | 0 us, 0 us, 0 ns | | 0, 0, 0 | 0, 0, 0 | ramp_1us, ramp_100us |
-| VDDA ramps of 1 us and 100 us: VREF peak | 1.0815 V | | 1.0483 | 1.0522 to 1.0525 | ramp_1us, ramp_100us |
+| VDDA ramps of 1 us and 100 us: VREF peak | 1.0815 V | | 1.0530 to 1.0531 | 1.0574 to 1.0578 | ramp_1us, ramp_100us |
+
+The wake is taken with PD released 10 ns after a rising clock edge, the
+slowest phase, and the core leaving power-down on the second edge after
+it. It is 16.5 us at the slowest point (ss, 3.0 V, 125 C), within the
+17 us target of the plan at every point. The supply current over the 16
+seeds at tt is 38.07 uA at mean plus 3 sigma, 0.07 uA over the 38 uA
+target of the plan and within the 40 uA row; the record "Supply current"
+gives each block's share and the variant that met the target but slowed
+the start after a VDDA ramp. The tap overshoots while the start-up lifts
+the core, so vbg_peak is missed at 15 of its 18 points, and after a VDDA
+ramp at -40 C alive rises two or three times at every corner. VREF itself
+stays below 1.0663 V in every wake, and READY follows it.
 
 While a supply is missing the supply guard holds READY at VSS, since its
 own output buffer then has no supply; READY stays below 21 nV in the
 second half of the dip. The 16-seed rows take their draws in device
-order, so the 3 sigma figures moved from one run to the next when the
-guard gained a device (vref_mismatch 1.0247 to 1.0635 V at commit
-15b1eaa); the 200-seed run of doc/mismatch.rst gives the spread with its
+order, so the 3 sigma figures move from one run to the next when a cell
+gains or loses a device (vref_mismatch 1.0413 to 1.0585 V at tt at commit
+759e8cf, 1.0372 to 1.0619 V now, after the master lost a unit and the
+start-up gained devices); the 200-seed run of doc/mismatch.rst gives the spread with its
 sampling error.
 
 The noise figure adds the sampled kT/C of C_os to the .noise result of the
@@ -134,17 +152,19 @@ periodic noise analysis. It is an estimate. The corners at the crossings
 of the ranges, the 200-seed mismatch run with the share of each block, and
 the simulator tolerances are recorded in doc/crossings.rst,
 doc/mismatch.rst and the design review. One tran run at tt, 27 C, 3.3 V
-takes about a minute on one thread with the core extracted (55 s alone at
-the former 20 ns step limit, from the netlists of the CI run at commit
-4639cbe; 80 to 100 s with eight runs at once in CI).
+takes 43 s of CPU alone on one thread with the core extracted, against
+59 s before the whole-macro decks set xtrtol to 2 and the make delay lost
+its input buffer (commits 7d0d084 and 64e2af1; the run-cost record gives
+the profile).
 
 Four planted faults are caught in that run: a wrong width of the output
 mirror leg (function_typ), an amplifier cascode tied to the wrong bias
 (ota_gain), a zero-phase gap left open and two phases that overlap for one
 cycle (the sequencer's Icarus benches). The fifth, the VREF pull-down in
 power-down cut, is not caught, because the buffer's output stage pulls
-VREF down as well (signoff/pending). CI took 21 min 59 s on 8 cores; the
-three CI runs before it on this machine took 22 to 29 min.
+VREF down as well (signoff/pending). CI took 18 min 17 s on 8 cores at
+commit fad01a6, against 22 to 29 min for the runs before the decks went to
+one thread and xtrtol=2.
 
 Figure 1 shows the whole macro waking up at the three corners, and
 Figure 2 shows VREF against temperature. Both come from the CI run above
@@ -277,6 +297,7 @@ Longer runs are make targets, and their records are in doc/.
 | `make deadwake` | the amplify-phase loop started in its dead band with +0.3 and -0.3 mV of residual, at three corners | design review, finding 1 |
 | `make loopstep` | the reference loop's step overshoot at tt against its phase margin | design review, finding 6 |
 | `make ramps` | the whole macro on a 1 ms VDDA ramp with PD low | doc/supply_guard.rst |
+| `make supply-current` | the analog supply current of each block over the 16 seeds of CI at tt | doc/supply_current.rst |
 | `make model-parameters`, `make model-records` | the model bench at each corner, then 10 ms of PD cycling and the ripple spectrum on the real-number model | doc/model.rst |
 | `make datasheet`, `make schematic-png` | the datasheet's plots and characteristics table from a sign-off run folder, and its schematic pictures | doc/datasheet.rst |
 | `make layout-png` | the layout pictures, from the built GDS | section 5 |
