@@ -233,3 +233,112 @@ The buffer kept at least 0.87 V of headroom (vddl_high_vdda_low) and the
 sequencer co-simulation gave handovers of 4.5 ns or more at half the
 supply. The slowest wake-up, 16.3 us at ss, 3.0 V, 125 C, leaves 3.7 us
 to the limit.
+
+3 Rerun after the start-up and supply-current changes
+-----------------------------------------------------
+
+``make crossings`` was run again at commit cfffc46, with the sequencer
+releasing the core on the second clock edge, the start-up's gate-line
+clamp, the three-unit master and the decks at xtrtol=2 (core extracted,
+the other cells from their schematics). Every locked row met its limit at
+every corner where it applies. The supply current at ss with low R and C
+is 40.28 uA, against 42.6 uA before, and is stated at typical only. The
+project's vbg_peak row, which stands in signoff/pending, is missed at
+every corner but ss_hot_low. The table gives the figures of each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VREF (V)
+     - Wake (us)
+     - Ripple (mV)
+     - Supply (uA)
+     - loop_pm (deg)
+     - Highest VREF (V)
+     - Highest vbg (V)
+     - S2 to S3 gap (ns)
+   * - ss_hot_low
+     - 1.048
+     - 15.67
+     - 1.25
+     - 31.88
+     - 65.8
+     - 1.051
+     - 1.053
+     - 6.05
+   * - ff_hot_low
+     - 1.047
+     - 14.60
+     - 1.13
+     - 32.27
+     - 65.4
+     - 1.050
+     - 1.098
+     - 4.95
+   * - ff_cold
+     - 1.044
+     - 13.32
+     - 0.90
+     - 37.46
+     - 53.2
+     - 1.056
+     - 1.305
+     - 2.82
+   * - sf
+     - 1.047
+     - 14.93
+     - 0.66
+     - 34.94
+     - 58.6
+     - 1.057
+     - 1.144
+     - 4.00
+   * - fs
+     - 1.050
+     - 14.89
+     - 0.26
+     - 35.04
+     - 59.5
+     - 1.059
+     - 1.197
+     - 3.93
+   * - ss_rc_low
+     - 1.050
+     - 14.58
+     - 0.31
+     - 40.28
+     - 55.4
+     - 1.067
+     - 1.150
+     - 4.17
+   * - ff_rc_high
+     - 1.049
+     - 14.23
+     - 0.56
+     - 31.32
+     - 62.2
+     - 1.053
+     - 1.196
+     - 3.46
+   * - vddl_low_vdda_high
+     - 1.049
+     - 13.89
+     - 0.42
+     - 35.28
+     - 58.8
+     - 1.059
+     - 1.223
+     - 3.78
+   * - vddl_high_vdda_low
+     - 1.049
+     - 14.92
+     - 0.36
+     - 34.76
+     - 59.3
+     - 1.058
+     - 1.103
+     - 4.39
+
+The slowest wake-up at the crossings is 15.7 us at ss_hot_low, and the
+smallest phase margin of the reference loop 53.2 deg at ff_cold.

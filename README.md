@@ -163,8 +163,9 @@ mirror leg (function_typ), an amplifier cascode tied to the wrong bias
 cycle (the sequencer's Icarus benches). The fifth, the VREF pull-down in
 power-down cut, is not caught, because the buffer's output stage pulls
 VREF down as well (signoff/pending). CI took 18 min 17 s on 8 cores at
-commit fad01a6, against 22 to 29 min for the runs before the decks went to
-one thread and xtrtol=2.
+commit fad01a6 and 15 min 38 s at commit cfffc46, with the same figures,
+against 22 to 29 min for the runs before the decks went to one thread and
+xtrtol=2.
 
 Figure 1 shows the whole macro waking up at the three corners, and
 Figure 2 shows VREF against temperature. Both come from the CI run above
