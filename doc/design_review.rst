@@ -615,8 +615,9 @@ about 2 nA.
      - R2a, R2b and the output string
      - none
    * - vbg
-     - VSS, and until the wake zero
-     - MVC of cowbird_startup, gated by the NOR of wake and alive
+     - VSS
+     - MVC of cowbird_startup, gated by pd (the NOR of wake and alive at
+       first, see the failure note "vbg hold as a second operating point")
      - in the start-up's share
    * - alive
      - VSS

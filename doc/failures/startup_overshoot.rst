@@ -33,7 +33,11 @@ Fix built
 Two changes in the start-up, each seen to help in every run made:
 
 - MVC holds vbg at VSS until the wake zero starts (a NOR of wake and
-  alive), so the buffer's release no longer pulls vbg below VSS.
+  alive), so the buffer's release no longer pulls vbg below VSS. That gate
+  was later replaced by pd alone, because it made a second operating point
+  in the fixed-phase decks (failure note "vbg hold as a second operating
+  point"); the buffer now leaves power-down a cycle before the core, so pd
+  still holds vbg through the buffer's release.
 - A follower (MPC) clamps pg to about two diode drops below VDDA less one
   threshold during the wake zero, so the gate line is slewed at once and
   MN works on a conducting mirror.
