@@ -220,7 +220,8 @@ macro into power-down through the level shifters' set and clear inputs, so
 no two switches can close together; when both supplies are good the macro
 wakes as from PD. The datasheet's supply-order section gives the
 thresholds and the order to bring the supplies up. The tap overshoots while the
-start-up lifts the core (up to about 1.34 V at ff, 3.6 V, -40 C), and after
+start-up lifts the core (up to 1.345 V at ff, 3.6 V, -40 C, tran, CI run at
+commit fad01a6), and after
 a VDDA ramp at -40 C the error amplifier's bias nodes start near off, so
 alive falls in the wake zero and the wake runs two or three times. READY
 still follows VREF, and both stay open in signoff/pending.
