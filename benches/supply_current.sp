@@ -25,8 +25,11 @@ cload vref  0 2p
 cready ready 0 10f
 
 .options klu
+* the tran bench's time-step settings, so that each seed's total equals its
+* idd_ua
 .control
 set num_threads=1
+set xtrtol=2
 save i(vdda) v(xdut.s4) i(v.xdut.vcontrol) i(v.xdut.vbuffer) i(v.xdut.xcore.vmirror) i(v.xdut.xcore.vota)
 + i(v.xdut.xcore.vstart) i(v.xdut.xcore.vmaster) i(v.xdut.xcore.vleg_a) i(v.xdut.xcore.vleg_b) i(v.xdut.xcore.vleg_o)
 tran 10n 120u 0 50n
