@@ -89,8 +89,8 @@ their schematics. Each cell gives the mean and the sigma in uA.
 The bench at commit 5a84a0a, with the start-up's four hold devices gone and
 the tran deck's xtrtol=2, gives 35.358 uA mean and 0.905 uA sigma in all,
 38.07 uA at mean plus 3 sigma, equal to the tran bench's iq_mismatch in
-CI. Only the buffer's sigma moves much with the new draw (0.565 uA); the
-other blocks agree with the kept column to 0.001 uA.
+CI. Only the buffer moves with the new draw (11.572 uA mean, 0.565 uA
+sigma); the other blocks agree with the kept column to 0.001 uA.
 
 The mirror legs spread by 1 % or less of their current. Nearly all of the
 spread lies in the error amplifier and the buffer. In the first circuit
