@@ -606,6 +606,10 @@ about 2 nA.
      - VSS
      - MND of cowbird_core_mirror
      - in the mirror's share
+   * - nbias_ota, the amplifier's own bias leg
+     - VSS; precharged from the buffer's release to the wake zero
+     - MNDO, and the precharge's latch, of cowbird_core_mirror
+     - in the mirror's share
    * - ng
      - VSS
      - MPD of cowbird_hold
@@ -755,6 +759,13 @@ that step is not built yet.
        the transistors' with the output filter (architecture, section
        8.3).
      - Model bench rows of the wake and ripple difference (section 8.3).
+   * - H5
+     - The first PD release after a VDDA ramp with PD high wakes in
+       20.37 us at tt, 3.0 V, -40 C, alive rising twice.
+     - medium
+     - The amplifier's own bias leg, precharged from the buffer's release
+       to the wake zero.
+     - first_wake rows at -40 C, every corner.
 
 9 Review of revision 4
 ----------------------

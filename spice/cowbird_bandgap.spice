@@ -12,7 +12,7 @@ xcontrol vdda vddl vss clk pd alive ready pd_a pd_a_b pd_buf pd_buf_b wake settl
 +        cowbird_control
 
 * core
-xcore    vdda vss pd_a pd_a_b wake settle_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vbg alive nbias cowbird_bandgap_core
+xcore    vdda vss pd_a pd_a_b pd_buf wake settle_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vbg alive nbias cowbird_bandgap_core
 
 * output buffer, released with the core
 xbuffer  vdda vss vbg vref nbias pd_buf pd_buf_b cowbird_buffer

@@ -310,3 +310,245 @@ C {ipin.sym} 1000 0 0 0 {name=p7 lab=pd_b}
 N 1000 0 1020 0 {lab=pd_b}
 C {ipin.sym} 1000 130 0 0 {name=p8 lab=pd}
 N 1000 130 1020 130 {lab=pd}
+T {Amplifier bias} 1200 -200 0 0 0.45 0.45 {layer=4}
+T {Release precharge} 1440 -200 0 0 0.45 0.45 {layer=4}
+T {0.5 uA} 1280 -120 0 0 0.25 0.25 {layer=7}
+T {MBPO 1.5/20, MBNO 1/4: copies
+of MBP and MBN, so the
+precharge leaves the buffer
+unbiased
+MNDO 1/1: parks nbias_ota,
+released with the buffer} 1200 230 0 0 0.22 0.22 {layer=8}
+T {MPPA, MPPB 1/1: conduct from
+the buffer's release to the
+wake zero
+RPRE0 to RPRE2 0.35/500: about
+1.3 uA at 3.0 V, 2.5x the bias
+leg, so the amplifier's bias
+settles in the two release
+cycles before the wake zero} 1440 400 0 0 0.22 0.22 {layer=8}
+T {Latch: set in power-down,
+cleared when the wake zero
+starts; MLP 0.42/4 weak
+against MLS, MLR 1/0.5} 1680 330 0 0 0.22 0.22 {layer=8}
+N 1060 -60 1900 -60 {lab=vdda}
+N 1100 200 1360 200 {lab=vss}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1240 0 0 0 {name=MBPO
+W=1.5
+L=20
+body=vdda
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 1260 -60 1260 -30 {lab=vdda}
+C {lab_pin.sym} 1220 0 0 0 {name=lpre1 sig_type=std_logic lab=pg}
+N 1260 30 1260 100 {lab=nbias_ota}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1240 130 0 0 {name=MBNO
+W=1
+L=4
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 1220 130 1200 130 {lab=nbias_ota}
+N 1200 130 1200 80 {lab=nbias_ota}
+N 1200 80 1260 80 {lab=nbias_ota}
+N 1260 80 1360 80 {lab=nbias_ota}
+N 1360 80 1360 100 {lab=nbias_ota}
+C {opin.sym} 1310 80 0 0 {name=p9 lab=nbias_ota}
+N 1260 160 1260 200 {lab=vss}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1340 130 0 0 {name=MNDO
+W=1
+L=1
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 130 0 0 {name=lpre2 sig_type=std_logic lab=pd_buf}
+N 1360 160 1360 200 {lab=vss}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1480 0 0 0 {name=MPPA
+W=1
+L=1
+body=vdda
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 1500 -60 1500 -30 {lab=vdda}
+C {lab_pin.sym} 1460 0 0 0 {name=lpre3 sig_type=std_logic lab=pd_buf}
+N 1500 30 1500 50 {lab=pre_supply}
+C {lab_pin.sym} 1500 40 0 1 {name=lpre4 sig_type=std_logic lab=pre_supply}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1480 80 0 0 {name=MPPB
+W=1
+L=1
+body=vdda
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1460 80 0 0 {name=lpre5 sig_type=std_logic lab=pre_b}
+N 1500 110 1500 140 {lab=pre_top}
+C {lab_pin.sym} 1500 125 0 1 {name=lpre6 sig_type=std_logic lab=pre_top}
+C {sky130_fd_pr/res_high_po.sym} 1500 170 0 0 {name=RPRE0
+W=0.35
+L=500
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1480 170 0 0 {name=lpre7 sig_type=std_logic lab=vss}
+N 1500 200 1500 210 {lab=pre_1}
+C {lab_pin.sym} 1500 205 0 1 {name=lpre8 sig_type=std_logic lab=pre_1}
+C {sky130_fd_pr/res_high_po.sym} 1500 240 0 0 {name=RPRE1
+W=0.35
+L=500
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1480 240 0 0 {name=lpre9 sig_type=std_logic lab=vss}
+N 1500 270 1500 280 {lab=pre_2}
+C {lab_pin.sym} 1500 275 0 1 {name=lpre10 sig_type=std_logic lab=pre_2}
+C {sky130_fd_pr/res_high_po.sym} 1500 310 0 0 {name=RPRE2
+W=0.35
+L=500
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1480 310 0 0 {name=lpre11 sig_type=std_logic lab=vss}
+N 1500 340 1500 360 {lab=nbias_ota}
+C {lab_pin.sym} 1500 360 0 1 {name=lpre12 sig_type=std_logic lab=nbias_ota}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1660 0 0 0 {name=MLPA
+W=0.42
+L=4
+body=vdda
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 1680 -60 1680 -30 {lab=vdda}
+C {lab_pin.sym} 1640 0 0 0 {name=lpre13 sig_type=std_logic lab=pre}
+N 1680 30 1680 100 {lab=pre_b}
+C {lab_pin.sym} 1680 65 0 1 {name=lpre14 sig_type=std_logic lab=pre_b}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1660 130 0 0 {name=MLNA
+W=0.42
+L=2
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1640 130 0 0 {name=lpre15 sig_type=std_logic lab=pre}
+N 1680 160 1680 180 {lab=vss}
+C {lab_pin.sym} 1680 180 0 1 {name=lpre16 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1800 0 0 0 {name=MLPB
+W=0.42
+L=4
+body=vdda
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 1820 -60 1820 -30 {lab=vdda}
+C {lab_pin.sym} 1780 0 0 0 {name=lpre17 sig_type=std_logic lab=pre_b}
+N 1820 30 1820 100 {lab=pre}
+C {lab_pin.sym} 1820 65 0 1 {name=lpre18 sig_type=std_logic lab=pre}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1800 130 0 0 {name=MLNB
+W=0.42
+L=2
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1780 130 0 0 {name=lpre19 sig_type=std_logic lab=pre_b}
+N 1820 160 1820 180 {lab=vss}
+C {lab_pin.sym} 1820 180 0 1 {name=lpre20 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1660 260 0 0 {name=MLS
+W=1
+L=0.5
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1640 260 0 0 {name=lpre21 sig_type=std_logic lab=pd_buf}
+N 1680 230 1680 220 {lab=pre_b}
+C {lab_pin.sym} 1680 220 0 1 {name=lpre22 sig_type=std_logic lab=pre_b}
+N 1680 290 1680 300 {lab=vss}
+C {lab_pin.sym} 1680 300 0 1 {name=lpre23 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 1800 260 0 0 {name=MLR
+W=1
+L=0.5
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1780 260 0 0 {name=lpre24 sig_type=std_logic lab=wake}
+N 1820 230 1820 220 {lab=pre}
+C {lab_pin.sym} 1820 220 0 1 {name=lpre25 sig_type=std_logic lab=pre}
+N 1820 290 1820 300 {lab=vss}
+C {lab_pin.sym} 1820 300 0 1 {name=lpre26 sig_type=std_logic lab=vss}
+C {ipin.sym} 1040 440 0 0 {name=p10 lab=pd_buf}
+N 1040 440 1060 440 {lab=pd_buf}
+C {lab_pin.sym} 1060 440 0 1 {name=lpre27 sig_type=std_logic lab=pd_buf}
+C {ipin.sym} 1040 480 0 0 {name=p11 lab=wake}
+N 1040 480 1060 480 {lab=wake}
+C {lab_pin.sym} 1060 480 0 1 {name=lpre28 sig_type=std_logic lab=wake}

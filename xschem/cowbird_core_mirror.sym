@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 140 {}
-T {@symname} -50 145 0 0 0.25 0.25 {}
+B 4 -60 -20 60 160 {}
+T {@symname} -50 165 0 0 0.25 0.25 {}
 T {@name} -50 -40 0 0 0.25 0.25 {}
 L 7 60 0 80 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=vdda dir=inout pinnumber=1}
@@ -37,3 +37,12 @@ T {pd} -55 -5 0 0 0.15 0.15 {}
 L 7 -60 20 -80 20 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=pd_b dir=in pinnumber=9}
 T {pd_b} -55 15 0 0 0.15 0.15 {}
+L 7 60 140 80 140 {}
+B 5 77.5 137.5 82.5 142.5 {name=nbias_ota dir=out pinnumber=10}
+T {nbias_ota} 55 135 0 1 0.15 0.15 {}
+L 7 -60 40 -80 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=pd_buf dir=in pinnumber=11}
+T {pd_buf} -55 35 0 0 0.15 0.15 {}
+L 7 -60 60 -80 60 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=wake dir=in pinnumber=12}
+T {wake} -55 55 0 0 0.15 0.15 {}

@@ -13,7 +13,7 @@
 .subckt core_fixed vdda vss s1 s1_b s2 s2_b s3 s3_b s4 s4_b vbg nbias ng ng_hold inject=0 step=0 step_at=1
 
 * mirror and diode branches
-xmirror vdda vss pg a b top nbias vss vdda cowbird_core_mirror
+xmirror vdda vss pg a b top nbias vss vdda nbias_ota vss vdda cowbird_core_mirror
 xpnp    a e8 vss cowbird_pnp_array
 xres    a b e8 top vbg vss cowbird_res_array
 
@@ -22,7 +22,7 @@ xhold   ng pg vss vss cowbird_hold
 
 * error amplifier, injection and step in series with its input
 vinject inp a dc 0 ac {inject} pwl(0 0 {step_at} 0 {step_at + 10n} {step})
-xota    vdda vss inp inn out nbias cowbird_ota
+xota    vdda vss inp inn out nbias_ota cowbird_ota
 xaz     out inn ng a b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vss cowbird_az_switch
 
 * start-up

@@ -9,18 +9,18 @@
 * the mismatch draws follow device order: a seed then draws the same
 * devices as in the tran bench. Keep both in step with spice/.
 
-.subckt split_core vdda vss pd pd_b wake settle_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vbg alive nbias
+.subckt split_core vdda vss pd pd_b pd_buf wake settle_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vbg alive nbias
 
 * mirror and diode branches
-xmirror vdda_mirror vss pg_m a_m b_m top_m nbias pd pd_b cowbird_core_mirror
+xmirror vdda_mirror vss pg_m a_m b_m top_m nbias pd pd_b nbias_ota pd_buf wake cowbird_core_mirror
 xpnp    a e8 vss cowbird_pnp_array
 xres    a b e8 top vbg vss cowbird_res_array
 
 * master sink and hold
 xhold   ng pg pd vss cowbird_hold
 
-* error amplifier with offset storage
-xota    vdda_ota vss a inn out nbias cowbird_ota
+* error amplifier with offset storage, on its own bias leg
+xota    vdda_ota vss a inn out nbias_ota cowbird_ota
 xaz     out inn ng a b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vss cowbird_az_switch
 
 * start-up
@@ -36,15 +36,16 @@ vleg_b  b_m   b           0
 vleg_o  top_m top         0
 
 * estimated wire loads, as in the product
-cw_a     a     vss 10f
-cw_b     b     vss 10f
-cw_pg    pg    vss 10f
-cw_ng    ng    vss 10f
-cw_inn   inn   vss 2f
-cw_out   out   vss 2f
-cw_vbg   vbg   vss 5f
-cw_nbias nbias vss 10f
-cw_alive alive vss 20f
+cw_a         a         vss 10f
+cw_b         b         vss 10f
+cw_pg        pg        vss 10f
+cw_ng        ng        vss 10f
+cw_inn       inn       vss 2f
+cw_out       out       vss 2f
+cw_vbg       vbg       vss 5f
+cw_nbias     nbias     vss 10f
+cw_nbias_ota nbias_ota vss 5f
+cw_alive     alive     vss 20f
 
 .ends split_core
 
@@ -52,7 +53,7 @@ cw_alive alive vss 20f
 
 xcontrol vdda_control vddl vss clk pd alive ready pd_a pd_a_b pd_buf pd_buf_b wake settle_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b
 +        cowbird_control
-xcore    vdda vss pd_a pd_a_b wake settle_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vbg alive nbias split_core
+xcore    vdda vss pd_a pd_a_b pd_buf wake settle_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vbg alive nbias split_core
 xbuffer  vdda_buffer vss vbg vref nbias pd_buf pd_buf_b cowbird_buffer
 
 * supplies

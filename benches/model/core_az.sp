@@ -27,7 +27,7 @@ xshift_s3     vdda vddl 0 s3_l        0 0 s3     s3_b     cowbird_level_shifter
 xshift_s4     vdda vddl 0 s4_l        0 0 s4     s4_b     cowbird_level_shifter
 
 xalive  vdda vddl 0 alive alive_l cowbird_level_down
-xcore   vdda 0 pd_a pd_a_b wake settle_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vbg alive nbias cowbird_bandgap_core
+xcore   vdda 0 pd_a pd_a_b pd_buf wake settle_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vbg alive nbias cowbird_bandgap_core
 xbuffer vdda 0 vbg vref nbias pd_buf pd_buf_b cowbird_buffer
 cload   vref 0 2p
 
