@@ -118,7 +118,7 @@ def pulses(rises, falls):
     return np.where(np.any([(TIME >= rise) & (TIME < fall) for rise, fall in zip(rises, falls)], axis=0), VDDA, 0.0)
 
 
-def case(order=True, alive=True):
+def case(order=True, alive=True, glitch=False, drop=False):
     vbg = np.where(TIME < START, 0.0, 0.9 * (1 - np.exp(-(TIME - START) / 0.5e-6)))
     landed = 0.9 * (1 - math.exp(-(CLOSINGS[0] - START) / 0.5e-6))
     vbg = np.where(TIME < CLOSINGS[0], vbg, 1.05 + (landed - 1.05) * np.exp(-(TIME - CLOSINGS[0]) / 1e-6))
@@ -130,7 +130,8 @@ def case(order=True, alive=True):
     s4 = pulses(CLOSINGS, OPENINGS) if order else pulses([11 * US, 39 * US, 77 * US], [37 * US, 72 * US, 95 * US])
     return {
         "vbg": vbg, "vref": vref, "offset": offset, "ng": ng,
-        "alive": np.where((TIME >= ALIVE) & alive, VDDA, 0.0),
+        "alive": np.where(((TIME >= ALIVE) & alive & ~(drop & (TIME >= 9.5 * US) & (TIME < 10.5 * US)))
+                          | (glitch & (TIME >= 1.2 * US) & (TIME < 1.4 * US)), VDDA, 0.0),
         "pd_core": np.where((TIME < RELEASE) | (TIME >= POWER_DOWN), VDDA, 0.0),
         "pd_buf": np.where((TIME < 0.5 * US) | (TIME >= POWER_DOWN), VDDA, 0.0),
         "s1": s1, "s4": s4,
@@ -159,6 +160,20 @@ def test_auto_zero_known_answers(tmp_path):
     assert found["ng_step_close_v"] == pytest.approx(0.2e-3 - 2.0 * 100e-9, rel=0.01)
     assert found["ng_droop_v_per_s"] == pytest.approx(2.0, rel=0.01)
     assert found["pd_tau_s"] == pytest.approx(50e-9, abs=10e-9)
+
+
+def test_auto_zero_alive_after_a_pulse(tmp_path):
+    path = tmp_path / "core_az.txt"
+    write(path, case(glitch=True))
+    found = extract.auto_zero(str(path), VDDA)
+    assert found["alive_delay_s"] == pytest.approx(ALIVE - RELEASE, abs=20e-9)
+
+
+def test_auto_zero_alive_falling_in_the_wake_zero_fails(tmp_path):
+    path = tmp_path / "core_az.txt"
+    write(path, case(drop=True))
+    with pytest.raises(MeasureError):
+        extract.auto_zero(str(path), VDDA)
 
 
 def test_auto_zero_phases_out_of_order_fail(tmp_path):

@@ -103,6 +103,19 @@ def first_crossing(time, value, level, after, rising=True):
     return float(found[0])
 
 
+def held_rise(time, value, level, after, until):
+    """The last rise through level between after and until, with no fall
+    between it and until."""
+    rises = crossings(time, value, level, rising=True)
+    rises = rises[(rises > after) & (rises < until)]
+    if len(rises) == 0:
+        raise MeasureError(f"no rise through {level:g} between {after:g} and {until:g} s")
+    falls = crossings(time, value, level, rising=False)
+    if np.any((falls > rises[-1]) & (falls < until)):
+        raise MeasureError(f"the value falls again before {until:g} s")
+    return float(rises[-1])
+
+
 def line_fit(time, value, start, end):
     """(value at start, slope) of a least-squares line over start to end."""
     inside = (time >= start) & (time <= end)
@@ -146,8 +159,10 @@ def auto_zero(path, vdda):
             < zero_ends[2] < closings[2] < openings[2]:
         raise MeasureError("the phases are out of order")
 
-    # start-up in the wake zero
-    alive = first_crossing(time, wave["alive"], level, release)
+    # start-up in the wake zero: the rise of alive that holds to the end of
+    # the wake zero, because the amplifier's start can pulse alive just
+    # after the release
+    alive = held_rise(time, wave["alive"], level, release, zero_ends[0])
     if alive > zero_ends[0] - 6e-6:
         raise MeasureError("alive rose too late to be counted in the wake zero")
     landing = average(time, wave["vbg"], zero_ends[0] - 1e-6, zero_ends[0])

@@ -18,13 +18,14 @@ SWITCHES = {"s1", "s2", "s3", "s4"}
 
 # The wake zero is held long enough for alive to rise and be counted at
 # every corner, because PWL sources cannot follow alive.
-WAKE_ZERO_CYCLES = 16
+WAKE_ZERO_CYCLES = 15
 AMPLIFY_CYCLES = 27
 ZERO_CYCLES = 3
 
 STATES = {
     "power-down":  {"pd_buffer", "pd_core"},
     "buffer on":   {"pd_core"},
+    "core on":     set(),
     "wake zero":   {"wake", "settle", "s1", "s2"},
     "wake gap":    {"settle", "s2"},
     "amplify":     {"s3", "s4"},
@@ -36,6 +37,7 @@ STATES = {
 SEQUENCE = [
     ("power-down", 2),
     ("buffer on", 1),
+    ("core on", 1),
     ("wake zero", WAKE_ZERO_CYCLES),
     ("wake gap", 1),
     ("amplify", AMPLIFY_CYCLES),
