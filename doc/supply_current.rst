@@ -4,10 +4,10 @@ Supply current
 The macro draws its analog supply current through the core's mirror, the
 error amplifier, the output buffer, the start-up and the supply guard with
 its level shifters. The core mirror carries the master leg, the three legs
-A, B and out, and the bias leg, whose NMOS diode MBN sets nbias. The error
-amplifier and the buffer take every bias current from nbias through NMOS
-copies of MBN, so together they draw about 20 uA of the total on one bias
-voltage.
+A, B and out, and two bias legs: MBN sets nbias, from which the buffer
+takes every bias current, and its copy MBNO sets nbias_ota for the error
+amplifier. Together the two draw about 22 uA of the total on copies of
+one bias voltage.
 
 1 Bench
 -------
@@ -92,6 +92,17 @@ the tran deck's xtrtol=2, gives 35.358 uA mean and 0.905 uA sigma in all,
 CI. Only the buffer moves with the new draw (11.572 uA mean, 0.565 uA
 sigma); the other blocks agree with the kept column to 0.001 uA.
 
+The circuit of commit 1ce11e1 gives the error amplifier a bias leg of its
+own, precharged in the release (failure note "First wake after a
+power-up"). The two bias legs then draw 1.111 uA (0.007 uA sigma), the
+amplifier 10.792 uA (0.872 uA) and the buffer 11.354 uA (0.690 uA), and
+the total is 35.883 uA mean and 1.155 uA sigma, 39.35 uA at mean plus
+3 sigma (``make supply-current`` at that commit). The mirror legs, the
+start-up and the guard agree with the kept column to 0.004 uA. The mean
+grows by the new leg's 0.53 uA. The sigma of the amplifier and the buffer
+moves with the new draw, as the buffer's did above without a change to
+it, so the 16 seeds do not tell whether the separate leg adds spread.
+
 The mirror legs spread by 1 % or less of their current. Nearly all of the
 spread lies in the error amplifier and the buffer. In the first circuit
 their currents were correlated (0.41 over the 16 seeds), because both copy
@@ -123,11 +134,11 @@ the wake zero (failure note "Second wake after a VDDA ramp at -40 C").
 A bias leg 3 % weaker (MBP 1.45/20) would have taken about 0.7 uA off the
 amplifier and the buffer. It moved the wake from the guard at ss_cold,
 -40 C from 15.4 to 19.5 us on the startup bench, within 0.5 us of the
-20 us row, so it was not kept either. While the wake runs twice after a
-ramp at -40 C its length swings with small bias changes, and the current
-target waits for that fix. The CI run at commit fad01a6, whose draws
-differ from those above because the start-up lost four devices, gives
-38.07 uA.
+20 us row, so it was not kept either. At the time the wake ran twice
+after a ramp at -40 C and its length swung with small bias changes. The
+amplifier's own bias leg of commit 1ce11e1 takes the current over the
+38 uA target of the plan by 1.35 uA at mean plus 3 sigma, within the
+40 uA row.
 
 4 Effect on the other rows
 --------------------------
