@@ -21,6 +21,9 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# ngspice lowercases a .model line, paths in it too, so a deck names the
+# project through this link in its run folder, which run_deck makes
+LINK = "project"
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 
 # lines of an ngspice log that void a run
@@ -49,7 +52,8 @@ def parse_point(text):
 
 def inline(path, seen=()):
     """The text of a deck with its project includes (relative, or under
-    $ROOT) written in place and $ROOT replaced, so that it runs anywhere."""
+    $ROOT) written in place, and $ROOT elsewhere replaced by LINK, so that
+    it runs in any folder that run_deck prepares."""
     if path in seen:
         raise PointError(f"{path} includes itself")
     try:
@@ -64,7 +68,7 @@ def inline(path, seen=()):
             name = match.group(1).replace("$ROOT", ROOT)
             out.extend(inline(os.path.join(os.path.dirname(path), name), seen + (path,)))
         else:
-            out.append(line.replace("$ROOT", ROOT))
+            out.append(line.replace("$ROOT", LINK))
     return out
 
 
@@ -122,6 +126,10 @@ def run_deck(where, text):
     """Runs the deck lines in folder where with one fresh ngspice; returns
     (exit status, the log's failure lines, the log)."""
     os.makedirs(where, exist_ok=True)
+    link = os.path.join(where, LINK)
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(ROOT, link)
     with open(os.path.join(where, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
     with open(os.path.join(where, "run.sp"), "w") as handle:

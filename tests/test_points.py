@@ -84,8 +84,18 @@ def test_inline_writes_project_includes_in_place(tmp_path):
     (tmp_path / "deck.sp").write_text("* title\n.include lib/inner.spice\n.include /opt/kit.spice\n.end\n")
     lines = points.inline(str(tmp_path / "deck.sp"))
     assert lines[1] == "r1 a 0 1k"
-    assert lines[2] == f"x1 a {points.ROOT}/x"
+    assert lines[2] == f"x1 a {points.LINK}/x"
     assert lines[3] == ".include /opt/kit.spice"
+
+
+def test_run_deck_links_the_project(tmp_path):
+    # a folder with capitals, which ngspice would lower in a .model line
+    where = tmp_path / "Run" / "temp_27"
+    deck = ["* link", "v1 a 0 1", "r1 a 0 1k", ".op", ".end"]
+    for _ in range(2):
+        status, bad, _ = points.run_deck(str(where), deck)
+        assert status == 0 and not bad
+        assert os.path.realpath(where / points.LINK) == os.path.realpath(points.ROOT)
 
 
 def test_inline_missing_include_fails(tmp_path):
