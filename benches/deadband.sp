@@ -8,7 +8,7 @@
 .param vdd=3.3 vddl=1.8
 
 vdda    vdda 0 {vdd}
-xmirror vdda 0 pg a b top nbias 0 vdda nbias_ota 0 vdda cowbird_core_mirror
+xmirror vdda 0 pg a b top nbias 0 vdda nbias_ota 0 vdda pre cowbird_core_mirror
 xpnp    a e8 0 cowbird_pnp_array
 xres    a b e8 top vbg 0 cowbird_res_array
 iforce  pg 0 dc 0

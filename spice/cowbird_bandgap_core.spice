@@ -5,7 +5,7 @@
 .subckt cowbird_bandgap_core vdda vss pd pd_b pd_buf wake settle_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vbg alive nbias
 
 * mirror and diode branches
-xmirror vdda vss pg a b top nbias pd pd_b nbias_ota pd_buf wake cowbird_core_mirror
+xmirror vdda vss pg a b top nbias pd pd_b nbias_ota pd_buf wake pre cowbird_core_mirror
 xpnp    a e8 vss cowbird_pnp_array
 xres    a b e8 top vbg vss cowbird_res_array
 
@@ -18,7 +18,7 @@ xota    vdda vss a inn out nbias_ota cowbird_ota
 xaz     out inn ng a b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vss cowbird_az_switch
 
 * start-up
-xstart  vdda vss vbg a b pg ng pd wake settle_b alive cowbird_startup
+xstart  vdda vss vbg a b pg ng pd wake settle_b alive pre cowbird_startup
 
 * estimated wire loads between the cells, 0.1 fF per um of route; the
 * amplifier and its switch cell abut, so inn and out run about 20 um

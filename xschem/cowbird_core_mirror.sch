@@ -552,3 +552,5 @@ C {lab_pin.sym} 1060 440 0 1 {name=lpre27 sig_type=std_logic lab=pd_buf}
 C {ipin.sym} 1040 480 0 0 {name=p11 lab=wake}
 N 1040 480 1060 480 {lab=wake}
 C {lab_pin.sym} 1060 480 0 1 {name=lpre28 sig_type=std_logic lab=wake}
+C {opin.sym} 1860 65 0 0 {name=p12 lab=pre}
+N 1820 65 1860 65 {lab=pre}

@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 160 {}
-T {@symname} -50 165 0 0 0.25 0.25 {}
+B 4 -60 -20 60 180 {}
+T {@symname} -50 185 0 0 0.25 0.25 {}
 T {@name} -50 -40 0 0 0.25 0.25 {}
 L 7 60 0 80 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=vdda dir=inout pinnumber=1}
@@ -46,3 +46,6 @@ T {pd_buf} -55 35 0 0 0.15 0.15 {}
 L 7 -60 60 -80 60 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=wake dir=in pinnumber=12}
 T {wake} -55 55 0 0 0.15 0.15 {}
+L 7 60 160 80 160 {}
+B 5 77.5 157.5 82.5 162.5 {name=pre dir=out pinnumber=13}
+T {pre} 55 155 0 1 0.15 0.15 {}

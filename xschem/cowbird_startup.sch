@@ -92,6 +92,8 @@ C {ipin.sym} 0 1340 0 0 {name=p7 lab=wake}
 C {lab_pin.sym} 0 1340 0 1 {name=lwake sig_type=std_logic lab=wake}
 C {ipin.sym} 0 1380 0 0 {name=p8 lab=settle_b}
 C {lab_pin.sym} 0 1380 0 1 {name=lsettle sig_type=std_logic lab=settle_b}
+C {ipin.sym} 0 1420 0 0 {name=p10 lab=pre}
+C {lab_pin.sym} 0 1420 0 1 {name=lpre sig_type=std_logic lab=pre}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 100 0 0 0 {name=MT0
 W=0.42
 L=20
@@ -1013,3 +1015,25 @@ m=1
 value=3f}
 C {lab_pin.sym} 1840 1150 0 1 {name=lw_pg_clamp sig_type=std_logic lab=pg_clamp}
 C {lab_pin.sym} 1840 1210 0 1 {name=lv_pg_clamp sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 760 820 0 1 {name=MAPR
+W=0.42
+L=1
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 780 820 0 1 {name=l_mapr_g sig_type=std_logic lab=pre}
+N 700 760 740 760 {lab=alive}
+N 740 760 740 790 {lab=alive}
+C {lab_pin.sym} 740 850 0 0 {name=l_mapr_s sig_type=std_logic lab=vss}
+T {MAPR 0.42/1: alive held low
+from the buffer's release to
+the wake zero, while the
+amplifier's precharge can
+leave A below vbg} 800 880 0 0 0.22 0.22 {layer=8}

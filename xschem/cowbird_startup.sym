@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 140 {}
-T {@symname} -50 145 0 0 0.25 0.25 {}
+B 4 -60 -20 60 160 {}
+T {@symname} -50 165 0 0 0.25 0.25 {}
 T {@name} -50 -40 0 0 0.25 0.25 {}
 L 7 60 0 80 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=vdda dir=inout pinnumber=1}
@@ -43,3 +43,6 @@ T {settle_b} -55 115 0 0 0.15 0.15 {}
 L 7 60 60 80 60 {}
 B 5 77.5 57.5 82.5 62.5 {name=alive dir=out pinnumber=11}
 T {alive} 55 55 0 1 0.15 0.15 {}
+L 7 -60 140 -80 140 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=pre dir=in pinnumber=12}
+T {pre} -55 135 0 0 0.15 0.15 {}

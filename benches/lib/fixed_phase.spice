@@ -13,7 +13,7 @@
 .subckt core_fixed vdda vss s1 s1_b s2 s2_b s3 s3_b s4 s4_b vbg nbias ng ng_hold inject=0 step=0 step_at=1
 
 * mirror and diode branches
-xmirror vdda vss pg a b top nbias vss vdda nbias_ota vss vdda cowbird_core_mirror
+xmirror vdda vss pg a b top nbias vss vdda nbias_ota vss vdda pre cowbird_core_mirror
 xpnp    a e8 vss cowbird_pnp_array
 xres    a b e8 top vbg vss cowbird_res_array
 
@@ -26,7 +26,7 @@ xota    vdda vss inp inn out nbias_ota cowbird_ota
 xaz     out inn ng a b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vss cowbird_az_switch
 
 * start-up
-xstart  vdda vss vbg a b pg ng vss vss vdda alive cowbird_startup
+xstart  vdda vss vbg a b pg ng vss vss vdda alive pre cowbird_startup
 
 * bench-only DC paths
 rinn    inn b 10meg noisy=0

@@ -19,7 +19,7 @@
 .subckt core_ota vdda vota vss s1 s1_b s2 s2_b s3 s3_b s4 s4_b vbg nbias nbota ng ng_hold inject=0 rinn=10meg
 
 * mirror and diode branches
-xmirror vdda vss pg a b top nbias_buffer vss vdda nbias vss vdda cowbird_core_mirror
+xmirror vdda vss pg a b top nbias_buffer vss vdda nbias vss vdda pre cowbird_core_mirror
 xpnp    a e8 vss cowbird_pnp_array
 xres    a b e8 top vbg vss cowbird_res_array
 
@@ -32,7 +32,7 @@ xota    vota vss inp inn out nbota cowbird_ota
 xaz     out inn ng a b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vss cowbird_az_switch
 
 * start-up
-xstart  vdda vss vbg a b pg ng vss vss vdda alive cowbird_startup
+xstart  vdda vss vbg a b pg ng vss vss vdda alive pre cowbird_startup
 
 * bench-only DC paths, noiseless
 rinn    inn b {rinn} noisy=0

@@ -12,7 +12,7 @@
 .subckt split_core vdda vss pd pd_b pd_buf wake settle_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vbg alive nbias
 
 * mirror and diode branches
-xmirror vdda_mirror vss pg_m a_m b_m top_m nbias pd pd_b nbias_ota pd_buf wake cowbird_core_mirror
+xmirror vdda_mirror vss pg_m a_m b_m top_m nbias pd pd_b nbias_ota pd_buf wake pre cowbird_core_mirror
 xpnp    a e8 vss cowbird_pnp_array
 xres    a b e8 top vbg vss cowbird_res_array
 
@@ -24,7 +24,7 @@ xota    vdda_ota vss a inn out nbias_ota cowbird_ota
 xaz     out inn ng a b s1 s1_b s2 s2_b s3 s3_b s4 s4_b vss cowbird_az_switch
 
 * start-up
-xstart  vdda_start vss vbg a b pg ng pd wake settle_b alive cowbird_startup
+xstart  vdda_start vss vbg a b pg ng pd wake settle_b alive pre cowbird_startup
 
 * supplies and ammeters
 vmirror vdda_mirror vss {vdd}

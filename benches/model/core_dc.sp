@@ -17,7 +17,7 @@ von   on   0 {vdd}
 * Core in the amplify phase, with ammeters
 * ----------------------------------------------------------------------------
 
-xmirror vdda 0 pg leg_a leg_b leg_out nbias 0 on nbias_ota 0 on cowbird_core_mirror
+xmirror vdda 0 pg leg_a leg_b leg_out nbias 0 on nbias_ota 0 on pre cowbird_core_mirror
 vleg_a   leg_a   a   0
 vleg_b   leg_b   b   0
 vleg_out leg_out top 0
@@ -31,7 +31,7 @@ xhold   ng pg 0 0 cowbird_hold
 vtrim   inp a dc 0
 xota    vdda 0 inp inn out nbias_ota cowbird_ota
 xaz     out inn ng a b 0 on 0 on on 0 on 0 0 cowbird_az_switch
-xstart  vdda 0 vbg a b pg ng 0 0 on alive cowbird_startup
+xstart  vdda 0 vbg a b pg ng 0 0 on alive pre cowbird_startup
 rinn    inn b 10meg noisy=0
 
 * buffer on the tap, with a source in series for its bandwidth
