@@ -27,8 +27,8 @@ The block diagram shows the signal path and the control path.
 ::
 
    VDDA ─┬──────────────┬─────────┬─────────┬───────────┐
-     master (3 units)  leg A     leg B     leg out     bias leg ─► nbias
-         │ pg           │         │         │
+     master (3 units)  leg A     leg B     leg out     bias legs ─► nbias ─► buffer
+         │ pg           │         │         │          └─► nbias_ota ─► ota, precharged
      hold: MN ◄─ ng    Q1       R1 + 8 Q8  R3 string ─► vbg ─► buffer ─► VREF
          ▲  C_hold      │         │
          │ S4           │         │
@@ -121,7 +121,10 @@ of C_os (5.9 pF, 32 us period) to the .noise result of the amplify phase:
 C_os at each zeroing of sqrt(kT/C), 26.5 uV rms at 27 C and 30.5 uV rms at
 125 C, which the residual offset row does not contain. With the offset to
 VREF gain of 10.4 it moves VREF by about 0.28 mV rms from one period to
-the next at 27 C. The stretch rows (supply rejection and noise) are not
+the next at 27 C. These figures count the switches' kT/C alone. The
+amplifier's own noise, sampled on C_os at the same zeroing, adds more and
+is not counted, so the noise row, the offset and the period-to-period
+step of VREF are all lower bounds. The stretch rows (supply rejection and noise) are not
 met and are printed only.
 
 4 Typical performance
@@ -178,11 +181,14 @@ runs on the rising edges of CLK as the table gives.
      - Action
    * - buffer release
      - 1
-     - the buffer leaves power-down, with vbg still held at VSS
+     - the buffer leaves power-down, with vbg still held at VSS, and the
+       error amplifier's own bias leg is precharged
    * - core release
      - 2
-     - the core leaves power-down; S1 and S2 close (wake zero) and the
-       start-up injects into ng
+     - the core leaves power-down and the start-up injects into ng
+   * - wake zero
+     - 3
+     - S1 and S2 close and the precharge ends
    * - alive
      - when vbg passes V(A)
      - the start-up flags a running core; two synchroniser cycles later
@@ -199,15 +205,24 @@ runs on the rising edges of CLK as the table gives.
 
 The wake-up takes 13.0 to 16.5 us from PD release to VREF within 0.5 % of
 its final value with PD released just after a clock edge, the slowest
-phase (tran, every point, CI run at commit fad01a6), and
-READY never rises before VREF is in that band. If alive falls while the
+phase (tran, every point, CI run at commit 9b14996), and
+READY never rises before VREF is in that band. The range holds for the
+first release after a power-up as well: with VDDA ramped in 1 us while PD
+is high and PD released 40 us later, the wake takes 13.0 to 15.4 us at
+-40 C (first_wake, 3.0 and 3.6 V at every corner, same run). The error
+amplifier biases up in the two cycles before the wake zero, from a
+precharge of its own bias leg, so its state in power-down does not set
+the wake. VREF stays below 1.0663 V in these wakes. Over 16 mismatch
+seeds of the first wake at tt, 3.3 V, -40 C the wake took 13.5 to 14.5 us
+and VREF peaked at 1.0710 V, inside its band, before READY rose
+(``signoff sim`` at commit 9b14996). If alive falls while the
 macro runs, READY drops and the wake-up starts again. The switches that
 change over on one clock edge break before they make: each closing edge is
 delayed by two delay gates in the control block, which leaves 2.7 ns or
 more at 1.0 V of gate.
 
 Note that VREF dips to -0.09 to -0.13 V just after the buffer is released
-(Figure 3; tran, every point, CI run at commit fad01a6), because the buffer's input pair is fully inverted in
+(Figure 3; tran, every point, CI run at commit 9b14996), because the buffer's input pair is fully inverted in
 power-down. A DAC input that cannot take this must be held off until
 READY.
 
@@ -222,8 +237,10 @@ shifters, pulls alive and READY to VSS, and holds the sequencer in reset
 through a down-shifted flag combined with PD. READY therefore stays at VSS
 while VDDL is missing, when its own buffer has no supply. The guard lets go 5 to 15 us after both
 supplies are good, and the macro then wakes as it does after PD. A dip of
-either supply during operation puts the macro back into power-down, and
-READY falls. The guard draws at most 0.16 uA from VDDA and about 20 nA
+VDDL during operation puts the macro back into power-down, and READY
+falls. A dip of VDDA is caught late or not at all, and READY can stay high
+while VREF leaves its band, so VDDA must stay within its range while the
+macro runs. The guard draws at most 0.16 uA from VDDA and about 20 nA
 from VDDL.
 
 The thresholds follow the guard bench (schematic, each corner).
@@ -253,16 +270,16 @@ The thresholds follow the guard bench (schematic, each corner).
      - 1.13
      - 0.86
 
-After a VDDA ramp at -40 C the error amplifier's bias nodes come out of
-the ramp near off, alive falls during the wake zero and the wake runs two
-or three times. VREF is still in its band 12.7 to 18.4 us after the guard
-lets go at every corner and temperature, and READY follows it (startup
-bench, core extracted, CI run at commit fad01a6). The repeated wake is an
-open item of the design.
+After a VDDA ramp with PD low the macro wakes once, and VREF is in its
+band 12.7 to 15.8 us after the guard lets go at every corner and
+temperature, with READY after it (startup bench, core extracted, CI run at
+commit 9b14996). At tt, -40 C alive pulses for about 50 ns before it
+rises, while the core passes 60 % of its current, which the design counts
+as an open item.
 
 Because the VDDA thresholds are made of device thresholds, they fall with
-temperature. A VDDA sag to about 1.8 V at ff and 125 C is therefore not
-caught, and VDDA must stay within its range while the macro runs.
+temperature, so a VDDA sag to about 1.8 V at ff and 125 C is not caught
+either.
 
 7 Application notes
 ===================

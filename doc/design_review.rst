@@ -625,7 +625,8 @@ about 2 nA.
      - in the start-up's share
    * - alive
      - VSS
-     - MAPDN of cowbird_startup, and the guard's pull-down
+     - MAPDN of cowbird_startup, and the guard's pull-down; MAPR keeps it
+       at VSS from the buffer's release to the wake zero
      - in the start-up's share
    * - start-up latch (fired), settling tail and output
      - VSS

@@ -101,7 +101,9 @@ the total is 35.883 uA mean and 1.155 uA sigma, 39.35 uA at mean plus
 start-up and the guard agree with the kept column to 0.004 uA. The mean
 grows by the new leg's 0.53 uA. The sigma of the amplifier and the buffer
 moves with the new draw, as the buffer's did above without a change to
-it, so the 16 seeds do not tell whether the separate leg adds spread.
+it, so the 16 seeds do not tell whether the separate leg adds spread. The
+CI run at commit 9b14996, whose draws differ again because the start-up
+gained a device (MAPR), gives 38.32 uA at mean plus 3 sigma.
 
 The mirror legs spread by 1 % or less of their current. Nearly all of the
 spread lies in the error amplifier and the buffer. In the first circuit

@@ -21,7 +21,8 @@ The VDDL detector is a PMOS whose source is VDDL, so it draws its 17 nA from
 VDDL, against a mirrored sink. Each detector has about 0.15 to 0.2 V of
 hysteresis through a second device switched in while the supplies are good.
 A NAND of the two sets a delay node, which a PMOS pulls to VDDA within
-about 1 us of a fault and a 17 nA sink discharges once both are good. A
+about 1 us of a VDDL fault, and a 17 nA sink discharges once both are good.
+A VDDA dip is caught late or not at all. A
 Schmitt trigger reads the delay node. A MIM capacitor to VDDA holds the delay
 node up on a fast VDDA ramp, so the guard powers up asserted.
 

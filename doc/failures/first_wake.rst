@@ -35,9 +35,18 @@ the same state at every wake, and the buffer, biased from nbias alone,
 releases as slowly as before. The leg adds its 0.5 uA to the supply
 current.
 
+The amplifier's start in the precharge kicks A up through its input pair,
+and A can fall back below vbg just after the core's release. On the
+startup bench alive then pulsed for 0.1 to 0.4 us at tt, 125 C and at
+ff_hot, 27 and 125 C, with the core dead (CI run in a clone at commit
+53cd0b3). The start-up therefore holds alive at VSS (MAPR, gated by the
+latch's output pre) until the wake zero starts.
+
 The table gives the wake in us and the rises of alive on the first_wake
-bench before the change (commit 99c3b83) and after it (``signoff sim``,
-core extracted, the other cells from their schematics).
+bench before the change (``signoff sim`` at commit 99c3b83) and after it
+(CI run at commit 9b14996), core extracted, the other cells from their
+schematics. The second rise after the change is a 20 ns pulse of alive
+while the core rises, which did not lengthen the wake.
 
 .. list-table::
    :header-rows: 1
@@ -59,16 +68,18 @@ core extracted, the other cells from their schematics).
      - 14.51, 1
    * - ff, 3.0 V
      - 19.04, 2
-     - 14.04, 1
+     - 14.04, 2
    * - ff, 3.6 V
      - 18.01, 2
      - 13.02, 1
 
-On the tran bench the wake stays at 13.02 to 16.47 us over the 18 points,
-VREF peaks at 1.0663 V at most and dips to -0.132 V at most, as before. The
-tap peaks higher, 1.050 to 1.438 V against 1.050 to 1.345 V, because the
-amplifier's kicks no longer pull ng down while the start-up overshoots
-(failure note "Tap overshoot in the start-up").
+In the same CI run the tran bench wakes in 13.02 to 16.47 us over the 18
+points, VREF peaks at 1.0663 V at most and dips to -0.133 V at most, as
+at commit fad01a6. The tap peaks higher, 1.050 to 1.439 V against 1.050
+to 1.345 V, because the amplifier's kicks no longer pull ng down while
+the start-up overshoots (failure note "Tap overshoot in the start-up").
+The startup bench wakes once at eight of its nine points, and at tt,
+-40 C alive pulses for about 50 ns before its rise.
 
 Attempts that failed
 --------------------
@@ -98,3 +109,8 @@ extracted).
   15.38 and 14.36 us.
 - The own leg precharged for two cycles at about 0.65 uA (3 MOhm): alive
   rose twice at tt, 3.6 V.
+- A and B held at VSS until the core's release with the two-cycle
+  precharge (``signoff sim``). A sat about 0.1 V below vbg just after the
+  release and alive pulsed there, at ff, 3.0 V with the full leg (three
+  rises) and at four of the six points with the leg at half its current
+  (MBNO 1/8, 0.65 uA of precharge).

@@ -10,8 +10,8 @@ in each 32 us auto-zero period. A SystemVerilog sequencer on the 1.8 V
 logic supply (VDDL), clocked at 1 MHz, runs power-down, wake-up and the
 auto-zero phases through level shifters. In power-down VREF is pulled to
 ground. A supply guard in the VDDA domain holds the macro in power-down,
-with every switch open, while VDDA is below its good level or VDDL is
-missing or low. model/bandgap_model.sv is a real-number SystemVerilog model
+with every switch open, while VDDA comes up to its good level or while
+VDDL is missing or low. model/bandgap_model.sv is a real-number SystemVerilog model
 of the whole macro whose parameters come from block simulations at each
 corner; the sequencer's self-checking bench runs around it.
 
@@ -30,8 +30,8 @@ take the same names.
 ```
  VDDA ─┬───────────────┬──────────┬──────────┬──────────────┐
        │ core_mirror   │          │          │              │
-   master (3 units)  leg A      leg B      leg out        bias leg ─► nbias ─► ota, buffer
-       │ pg            │          │          │
+   master (3 units)  leg A      leg B      leg out        bias legs ─► nbias ─► buffer
+       │ pg            │          │          │            └─► nbias_ota ─► ota (precharged)
    hold: MN ◄─ ng    pnp_array  pnp_array   res_array ─► tap vbg ─► buffer ─► VREF (2 pF)
        ▲   C_hold     (Q1)       (R1 + 8 Q8)
        │ S4                │          │
@@ -60,7 +60,7 @@ The table gives each row of the specification at the three corners: tt
 3.6 V, 125 C, low R and C). Rows marked with points hold at -40, 27 and
 125 C, and the transient ones at 3.0 and 3.6 V too, at every corner; the
 table gives the range over those points. Every figure comes from CI's run
-of `signoff run signoff/bandgap.toml` at commit fad01a6, with the core's
+of `signoff run signoff/bandgap.toml` at commit 9b14996, with the core's
 four drawn cells extracted (C only) and the other cells from their
 schematics, and names its bench. The model row compares the real-number
 model with the transistors over the same auto-zero period; the sequencer
@@ -73,22 +73,22 @@ at a corner where the row does not apply.
 | function_typ, VREF at tt | 1.0185 to 1.0815 V | 1.0493 | | | tran |
 | function, VREF | 1.0185 to 1.0815 V | 1.0493 | 1.0458 | 1.0466 | tran |
 | vref, at the points | 1.0185 to 1.0815 V | 1.0448 to 1.0493 | 1.0458 to 1.0502 | 1.0440 to 1.0485 | tran |
-| vref_mismatch, 3 sigma of 16 seeds | 1.0185 to 1.0815 V | 1.0372 to 1.0619 | 1.0324 to 1.0607 | 1.0339 to 1.0587 | tran |
+| vref_mismatch, 3 sigma of 16 seeds | 1.0185 to 1.0815 V | 1.0365 to 1.0651 | 1.0311 to 1.0640 | 1.0350 to 1.0610 | tran |
 | tc, box method | 80 ppm/C | 27.1 | 26.7 | 27.7 | tc |
-| line, 3.0 to 3.6 V | 3 mV | 0.015 | 0.013 | 0.019 | line |
-| iq | 40 uA | 35.02 | (32.22) | (37.97) | tran |
-| ipd | 1 uA | (0.102) | (0.057) | 0.378 | pd |
+| line, 3.0 to 3.6 V | 3 mV | 0.015 | 0.009 | 0.019 | line |
+| iq | 40 uA | 35.58 | (32.74) | (38.57) | tran |
+| ipd | 1 uA | (0.102) | (0.057) | 0.380 | pd |
 | wake, at the points | 20 us | 13.4 to 14.9 | 14.3 to 16.5 | 13.0 to 15.1 | tran |
 | ripple, at the points | 2 mV | 0.38 to 1.18 | 0.38 to 1.00 | 0.30 to 1.51 | tran |
-| az_offset, 16 seeds | 0.3 mV | 0.058 to 0.064 | 0.050 to 0.055 | 0.021 to 0.028 | tran |
+| az_offset, 16 seeds | 0.3 mV | 0.060 to 0.068 | 0.051 to 0.059 | 0.022 to 0.035 | tran |
 | ota_gain, at the points | 66 dB | 103.7 to 110.7 | 106.0 to 110.6 | 100.4 to 110.4 | ota |
-| loop_pm, at the points | 45 deg | 53.9 to 65.4 | 58.1 to 68.9 | 49.0 to 61.2 | stab |
+| loop_pm, at the points | 45 deg | 53.6 to 65.2 | 57.9 to 68.7 | 48.8 to 60.9 | stab |
 | zero_pm, at the points | 45 deg | 91.4 to 93.2 | 93.5 to 95.6 | 89.0 to 91.3 | stab |
-| buffer_pm, at the points | 45 deg | 66.1 to 67.4 | 72.5 to 75.4 | 55.9 to 59.5 | stab |
+| buffer_pm, at the points | 45 deg | 65.8 to 67.0 | 72.0 to 75.0 | 55.5 to 59.1 | stab |
 | startup, VREF after a VDDA ramp, at the points | 1.0185 to 1.0815 V | 1.0448 to 1.0493 | 1.0458 to 1.0502 | 1.0440 to 1.0485 | startup |
-| psrr at 1 MHz (stretch) | 30 dB | 27.0 | 28.2 | 25.0 | psrr |
+| psrr at 1 MHz (stretch) | 30 dB | 28.5 | 29.1 | 26.7 | psrr |
 | noise at 10 kHz, estimate (stretch) | 1 uV/rtHz | 2.05 | 1.75 | 2.47 | noise |
-| model, VREF of the model against the transistors | 2 mV | 0.076 | 0.067 | 0.029 | model |
+| model, VREF of the model against the transistors | 2 mV | 0.070 | 0.067 | 0.029 | model |
 | seq_bench, failed checks of the bench around the model | 0 | 0 | | | seq (Icarus) |
 | seq_reset, unknown outputs | 0 | 0 | | | seq (Icarus) |
 | flow_route, routing violations | 0 | 0 | | | flow |
@@ -102,57 +102,72 @@ review ran them.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |-----|-------|----|---------|--------|-------|
-| iq_mismatch, supply current, mean plus 3 sigma of 16 seeds | 40 uA | 38.07 | | | tran |
+| iq_mismatch, supply current, mean plus 3 sigma of 16 seeds | 40 uA | 38.32 | | | tran |
 | vref_pd, VREF 50 us after PD rises | 5 mV | 0.000003 | 0.000003 | 0.00001 | pd |
 | phase_interface, sequencer testbench failures | 0 | 0 | | | seq |
-| wake_peak, highest VREF after PD release, at the points | 1.0815 V | 1.0506 to 1.0587 | 1.0486 to 1.0543 | 1.0567 to 1.0663 | tran |
-| vbg_peak, highest tap voltage after PD release, at the points (not met) | 1.0815 V | 1.068 to 1.271 | 1.050 to 1.235 | 1.121 to 1.345 | tran |
+| wake_peak, highest VREF after PD release, at the points | 1.0815 V | 1.0507 to 1.0586 | 1.0486 to 1.0542 | 1.0568 to 1.0663 | tran |
+| vbg_peak, highest tap voltage after PD release, at the points (not met) | 1.0815 V | 1.081 to 1.326 | 1.050 to 1.286 | 1.128 to 1.439 | tran |
 | ready_lead, READY before VREF is in its band, at the points | 0 us | 0 | 0 | 0 | tran |
 | startup_ready_lead, the same after a VDDA ramp | 0 us | 0 | 0 | 0 | startup |
-| startup_alive_rises, rises of alive after a VDDA ramp, at the points (not met) | exactly 1 | 1 to 3 | 1 to 2 | 1 to 2 | startup |
-| startup_wake, guard release to VREF within 0.5 %, at the points | 20 us | 14.1 to 18.4 | 14.9 to 16.0 | 12.7 to 17.8 | startup |
+| startup_alive_rises, rises of alive after a VDDA ramp, at the points (not met) | exactly 1 | 1 to 2 | 1 | 1 | startup |
+| startup_wake, guard release to VREF within 0.5 %, at the points | 20 us | 13.4 to 14.9 | 15.1 to 15.8 | 12.7 to 13.5 | startup |
+| first_wake, first PD release 40 us after a 1 us VDDA ramp with PD high, to VREF within 0.5 %, -40 C, 3.0 and 3.6 V | 20 us | 13.4 to 14.4 | 14.5 to 15.4 | 13.0 to 14.0 | first_wake |
+| first_wake_ready_lead, READY before VREF is in its band, the same points | 0 us | 0 | 0 | 0 | first_wake |
+| first_wake_peak, highest VREF after that release, the same points | 1.0815 V | 1.0558 to 1.0567 | 1.0511 to 1.0517 | 1.0633 to 1.0643 | first_wake |
 | gap_s2_s3, S2 open to S3 closed, at the points | at least 1 ns | 2.98 to 5.47 | 3.13 to 6.05 | 2.82 to 4.95 | tran |
 | gap_s3_s2, S3 open to S2 closed, at the points | at least 1 ns | 2.98 to 5.47 | 3.13 to 6.04 | 2.82 to 4.95 | tran |
 | gap mismatch rows, 16 seeds | at least 1 ns | 3.90 to 4.01 | 4.05 to 4.23 | 3.93 to 4.02 | tran |
 | guard_idd, supply guard with its shifters, at the points | 0.2 uA | 0.055 to 0.128 | 0.045 to 0.108 | 0.067 to 0.155 | guard |
 | guard_vdda_release, on a 1 ms ramp, at the points | 2.95 V | 2.13 to 2.79 | 2.19 to 2.85 | 2.06 to 2.72 | guard |
 | guard_vddl_release, on a 0.8 ms ramp, at the points | 1.5 V | 1.03 to 1.24 | 1.02 to 1.24 | 1.03 to 1.25 | guard |
-| ipd_vddl_missing, VDDA current with VDDL at 0 | 1 uA | 0.086 | 0.040 | 0.359 | pd |
-| VDDL missing for 100 us: VDDA current, VREF, READY, switch gates | 1 uA, 5 mV, 0.2 V, 0.5 V | 0.087 uA, 0.000003 mV, 0 V, 0 V | 0.040 uA, 0.000002 mV, 0 V, 0 V | 0.364 uA, 0.00001 mV, 0 V, 0 V | supply_late |
-| VDDL missing for 100 us: overlap, READY lead, VREF peak after | 0 ns, 0 us, 1.0815 V | 0, 0, 1.0605 V | 0, 0, 1.0530 V | 0, 0, 1.0577 V | supply_late |
-| VDDL dips to 0 for 10 us: VDDA current, VREF, READY, switch gates | 1 uA, 5 mV, 0.2 V, 0.5 V | 0.237 uA, 0.006 mV, 0 V, 0 V | 0.200 uA, 0.050 mV, 0 V, 0 V | 0.403 uA, 0.0009 mV, 0 V, 0 V | supply_dip |
-| VDDL dips to 0 for 10 us: overlap, READY lead, VREF peak after | 0 ns, 0 us, 1.0815 V | 0, 0, 1.0585 V | 0, 0, 1.0517 V | 0, 0, 1.0571 V | supply_dip |
+| ipd_vddl_missing, VDDA current with VDDL at 0 | 1 uA | 0.086 | 0.040 | 0.360 | pd |
+| VDDL missing for 100 us: VDDA current, VREF, READY, switch gates | 1 uA, 5 mV, 0.2 V, 0.5 V | 0.087 uA, 0.000003 mV, 0 V, 0 V | 0.040 uA, 0.000002 mV, 0 V, 0 V | 0.365 uA, 0.00001 mV, 0 V, 0 V | supply_late |
+| VDDL missing for 100 us: overlap, READY lead, VREF peak after | 0 ns, 0 us, 1.0815 V | 0, 0, 1.0584 V | 0, 0, 1.0511 V | 0, 0, 1.0572 V | supply_late |
+| VDDL dips to 0 for 10 us: VDDA current, VREF, READY, switch gates | 1 uA, 5 mV, 0.2 V, 0.5 V | 0.237 uA, 0.006 mV, 0 V, 0 V | 0.201 uA, 0.050 mV, 0 V, 0 V | 0.404 uA, 0.0009 mV, 0 V, 0 V | supply_dip |
+| VDDL dips to 0 for 10 us: overlap, READY lead, VREF peak after | 0 ns, 0 us, 1.0815 V | 0, 0, 1.0585 V | 0, 0, 1.0512 V | 0, 0, 1.0572 V | supply_dip |
 | VDDA ramps of 1 us and 100 us: READY lead, alive early, overlap | 0 us, 0 us, 0 ns | | 0, 0, 0 | 0, 0, 0 | ramp_1us, ramp_100us |
-| VDDA ramps of 1 us and 100 us: VREF peak | 1.0815 V | | 1.0530 to 1.0531 | 1.0574 to 1.0578 | ramp_1us, ramp_100us |
+| VDDA ramps of 1 us and 100 us: VREF peak | 1.0815 V | | 1.0511 | 1.0570 to 1.0572 | ramp_1us, ramp_100us |
 
 The wake is taken with PD released 10 ns after a rising clock edge, the
 slowest phase, and the core leaving power-down on the second edge after
 it. It is 16.5 us at the slowest point (ss, 3.0 V, 125 C), within the
-17 us target of the plan at every point. The supply current over the 16
-seeds at tt is 38.07 uA at mean plus 3 sigma, 0.07 uA over the 38 uA
-target of the plan and within the 40 uA row; the record "Supply current"
-gives each block's share and the variant that met the target but slowed
-the start after a VDDA ramp. The tap overshoots while the start-up lifts
-the core, so vbg_peak is missed at 15 of its 18 points, and after a VDDA
-ramp at -40 C alive rises two or three times at every corner. VREF itself
-stays below 1.0663 V in every wake, and READY follows it.
+17 us target of the plan at every point. The first release of PD after a
+power-up (first_wake: VDDA ramped in 1 us with PD held high, PD released
+40 us later) wakes in 13.0 to 15.4 us at -40 C, inside the same range. The
+supply current over the 16 seeds at tt is 38.32 uA at mean plus 3 sigma,
+0.32 uA over the 38 uA target of the plan and within the 40 uA row; the
+error amplifier's own bias leg adds 0.53 uA, and the record "Supply
+current" gives each block's share. The tap overshoots while the start-up
+lifts the core, so vbg_peak is missed at 16 of its 18 points. After a
+VDDA ramp with PD low, alive pulses once for about 50 ns before it rises
+at tt, -40 C, while the core passes 60 % of its current; the wake still
+runs once. VREF stays below 1.0663 V in the wakes of the tran bench and
+below 1.0643 V in the first wakes after a power-up. Over 16 mismatch
+seeds of that first wake at tt, 3.3 V, -40 C (the seeds of CI's mismatch
+rows, signoff sim at commit 9b14996, core extracted) it woke in 13.5 to
+14.5 us and peaked at 1.0710 V, inside its band, and READY followed VREF
+in every run.
 
 While a supply is missing the supply guard holds READY at VSS, since its
 own output buffer then has no supply; READY stays below 21 nV in the
 second half of the dip. The 16-seed rows take their draws in device
 order, so the 3 sigma figures move from one run to the next when a cell
 gains or loses a device (vref_mismatch 1.0413 to 1.0585 V at tt at commit
-759e8cf, 1.0372 to 1.0619 V now, after the master lost a unit and the
-start-up gained devices); the 200-seed run of doc/mismatch.rst gives the spread with its
-sampling error.
+759e8cf, 1.0365 to 1.0651 V now, after the master lost a unit and the
+start-up and the mirror gained devices); the 200-seed run of
+doc/mismatch.rst gives the spread with its sampling error.
 
 The noise figure adds the sampled kT/C of C_os to the .noise result of the
 amplify phase (0.87 and 1.86 uV/rtHz at tt), because ngspice has no
-periodic noise analysis. It is an estimate. The corners at the crossings
+periodic noise analysis. It is an estimate, and a lower bound: the
+sampled term counts the switches' kT/C alone, and the amplifier's own
+noise, sampled on C_os at the same zeroing, adds more. The corners at the crossings
 of the ranges, the 200-seed mismatch run with the share of each block, and
 the simulator tolerances are recorded in doc/crossings.rst,
 doc/mismatch.rst and the design review. One tran run at tt, 27 C, 3.3 V
-takes 43 s of CPU alone on one thread with the core extracted, against
+takes 47 s of CPU alone on one thread with the core extracted at commit
+9b14996 (median of three whole-process runs, 1.7 % more than at commit
+99c3b83, before the amplifier's bias leg and its precharge), against
 59 s before the whole-macro decks set xtrtol to 2 and the make delay lost
 its input buffer (commits 7d0d084 and 64e2af1; the run-cost record gives
 the profile).
@@ -162,10 +177,9 @@ mirror leg (function_typ), an amplifier cascode tied to the wrong bias
 (ota_gain), a zero-phase gap left open and two phases that overlap for one
 cycle (the sequencer's Icarus benches). The fifth, the VREF pull-down in
 power-down cut, is not caught, because the buffer's output stage pulls
-VREF down as well (signoff/pending). CI took 18 min 17 s on 8 cores at
-commit fad01a6 and 15 min 38 s at commit cfffc46, with the same figures,
-against 22 to 29 min for the runs before the decks went to one thread and
-xtrtol=2.
+VREF down as well (signoff/pending). CI took 19 min 48 s on 8 cores at
+commit 9b14996, against 15 min 38 s to 18 min 17 s before the first_wake
+bench (six runs of 162 us) joined it.
 
 Figure 1 shows the whole macro waking up at the three corners, and
 Figure 2 shows VREF against temperature. Both come from the CI run above
@@ -196,10 +210,17 @@ The macro has these ports.
 
 PD resets the sequencer at once, opens every switch, pulls pg to VDDA and
 ng, vbg and VREF to VSS. After PD falls, the sequencer releases the output
-buffer on the first clock edge and the core on the second. The buffer
-takes its bias from the core, so it settles only once the core runs, and
-VREF dips 0.09 to 0.13 V below ground for 0.7 to 2.7 us on the way (tran,
-every point, CI run at commit 759e8cf; listed in signoff/pending).
+buffer on the first clock edge and the core on the second, and the wake
+zero starts on the third. The error amplifier has a bias leg of its own,
+which a resistor-set current of about 1.3 uA precharges from the buffer's
+release until the wake zero starts. The amplifier therefore biases up
+while the core is still off, and wakes from the same state after a VDDA
+ramp as after a short power-down. The buffer takes its bias from the
+core's nbias alone, so it settles only once the core runs, and the
+start-up holds alive low until the wake zero, so that the amplifier's
+start cannot flag a core that is still off. VREF dips 0.09 to 0.13 V
+below ground on the way (tran, every point, CI run at commit 9b14996;
+listed in signoff/pending).
 The start-up holds vbg at VSS until the wake zero, so the buffer's release
 cannot pull the tap below ground, and through the wake zero it clamps the
 mirror's gate line about a threshold below VDDA, so the master sink works
@@ -214,17 +235,15 @@ of zero and one gap with S2 held, so C_os always has one plate driven.
 READY rises eight cycles into the first amplify phase. If alive falls,
 READY drops and the wake sequence starts again.
 
-While VDDA is below its good level (2.32 to 2.85 V at ss_cold, 1.78 to
-2.06 V at ff_hot) or VDDL is missing or low, the supply guard forces the
+While VDDA comes up to its good level (2.32 to 2.85 V at ss_cold, 1.78 to
+2.06 V at ff_hot), or while VDDL is missing or low, the supply guard forces the
 macro into power-down through the level shifters' set and clear inputs, so
 no two switches can close together; when both supplies are good the macro
 wakes as from PD. The datasheet's supply-order section gives the
 thresholds and the order to bring the supplies up. The tap overshoots while the
-start-up lifts the core (up to 1.345 V at ff, 3.6 V, -40 C, tran, CI run at
-commit fad01a6), and after
-a VDDA ramp at -40 C the error amplifier's bias nodes start near off, so
-alive falls in the wake zero and the wake runs two or three times. READY
-still follows VREF, and both stay open in signoff/pending.
+start-up lifts the core (up to 1.439 V at ff, 3.6 V, -40 C, tran, CI run at
+commit 9b14996). VREF does not follow it, and the overshoot stays open in
+signoff/pending.
 
 The switches that change over on one clock edge (S2 and S3) break before
 they make: the control block delays each closing edge by two delay gates,
