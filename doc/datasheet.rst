@@ -274,8 +274,8 @@ After a VDDA ramp with PD low the macro wakes once, and VREF is in its
 band 12.7 to 15.8 us after the guard lets go at every corner and
 temperature, with READY after it (startup bench, core extracted, CI run at
 commit 9b14996). At tt, -40 C alive pulses for about 50 ns before it
-rises, while the core passes 60 % of its current, which the design counts
-as an open item.
+rises, while the core passes 60 % of its current. The pulse does not
+lengthen the wake, and it stays an open item of the design.
 
 Because the VDDA thresholds are made of device thresholds, they fall with
 temperature, so a VDDA sag to about 1.8 V at ff and 125 C is not caught

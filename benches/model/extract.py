@@ -160,8 +160,7 @@ def auto_zero(path, vdda):
         raise MeasureError("the phases are out of order")
 
     # start-up in the wake zero: the rise of alive that holds to the end of
-    # the wake zero, because the amplifier's start can pulse alive just
-    # after the release
+    # the wake zero, because alive can pulse while the core rises
     alive = held_rise(time, wave["alive"], level, release, zero_ends[0])
     if alive > zero_ends[0] - 6e-6:
         raise MeasureError("alive rose too late to be counted in the wake zero")
